@@ -17,10 +17,6 @@ all: netlists rtl
 
 netlists: $(NETLISTS)
 
-# ladder_core's schematic is drawn by its generator (one array description for schematic and layout).
-cells/ladder_core.sch: tools/gen_ladder_core.py
-	$(PYTHON) tools/gen_ladder_core.py > $@.tmp && mv $@.tmp $@
-
 build/netlist/%.spice: cells/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
