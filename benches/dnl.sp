@@ -1,11 +1,42 @@
-blom-ladder dnl bench: Vp - Vn at all 256 codes (a slow binary count), INL and DNL by benches/linearity.py
-* one code every 400 ns (benches/linearity.py samples each code 10 ns before the next edge)
-.param tcode=400n
-.include benches/dut_static.spice
-.options method=gear reltol=1e-4
+blom-ladder dnl bench: Vp - Vn at all 256 codes, INL and DNL by benches/linearity.py
+* The whole macro (benches/macro_tb.spice), self-test idle. One transient holds each code for
+* 100 ns (25.6 us in all); the codes run in Gray order, code g(n) = n xor (n >> 1) from
+* n * 100 ns, so one input changes at each step. The operating point at t = 0 (code 0)
+* starts the run; every later code settles from the one before it (F3 in docs/failures.md:
+* an operating point of the macro needs ngspice's gmin stepping, about 4 s a code).
+* linearity.py samples each code 2 ns before the next step. Time steps: at most 10 ns, and
+* trtol=1000, so the step follows Newton's convergence and not the truncation-error
+* estimate at each edge (23 points a code instead of 104); the sampled values agree within
+* 5 uV (0.001 LSB) with a run at the default trtol and a 5 ns step (typ, codes 0..10).
+* A 20 ns step stopped with 'timestep too small' at an input edge (F3).
+.include benches/macro_tb.spice
+.include benches/st_idle.spice
+vavdd AVDD 0 {vdd}
+vdvdd DVDD 0 {dvdd}
+vref VREFS 0 0.6
+.param tcode=100n
+* Gray bit j (j < 7) is high for n in [2^j, 3 2^j) modulo 2^(j+2); bit 7 for n in [128, 256)
+vg7 g7 0 pulse(0 1 {128*tcode} 1n 1n {128*tcode-1n} {256*tcode})
+vg6 g6 0 pulse(0 1 {64*tcode} 1n 1n {128*tcode-1n} {256*tcode})
+vg5 g5 0 pulse(0 1 {32*tcode} 1n 1n {64*tcode-1n} {128*tcode})
+vg4 g4 0 pulse(0 1 {16*tcode} 1n 1n {32*tcode-1n} {64*tcode})
+vg3 g3 0 pulse(0 1 {8*tcode} 1n 1n {16*tcode-1n} {32*tcode})
+vg2 g2 0 pulse(0 1 {4*tcode} 1n 1n {8*tcode-1n} {16*tcode})
+vg1 g1 0 pulse(0 1 {2*tcode} 1n 1n {4*tcode-1n} {8*tcode})
+vg0 g0 0 pulse(0 1 {1*tcode} 1n 1n {2*tcode-1n} {4*tcode})
+* logic levels of DVDD at the buffer inputs
+bd7 iD7 0 V = V(g7) * V(DVDD)
+bd6 iD6 0 V = V(g6) * V(DVDD)
+bd5 iD5 0 V = V(g5) * V(DVDD)
+bd4 iD4 0 V = V(g4) * V(DVDD)
+bd3 iD3 0 V = V(g3) * V(DVDD)
+bd2 iD2 0 V = V(g2) * V(DVDD)
+bd1 iD1 0 V = V(g1) * V(DVDD)
+bd0 iD0 0 V = V(g0) * V(DVDD)
+.options method=gear reltol=1e-4 trtol=1000
 .control
 save v(OUTP) v(OUTN)
-tran 2n 102.4u
+tran 10n 25.6u
 let vd = v(OUTP) - v(OUTN)
 wrdata dnl_wave.txt vd
 .endc

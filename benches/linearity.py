@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """INL and DNL of blom-ladder from the dnl bench's count (Vp - Vn against time, codes 0..255).
 
-The bench holds code k from k*TCODE to (k+1)*TCODE; each code is sampled SAMPLE_BEFORE
-ahead of the next edge.
+The bench applies code g(n) = n xor (n >> 1) (Gray order) from n*TCODE to (n+1)*TCODE;
+each step is sampled SAMPLE_BEFORE ahead of the next edge and filed under its code.
 
 Endpoint fit: the line through codes 0 and 255. LSB = (V255 - V0) / 255.
 DNL(k) = (V(k) - V(k-1)) / LSB - 1 for k = 1..255; INL(k) = (V(k) - line(k)) / LSB.
@@ -13,8 +13,8 @@ import os
 import sys
 import numpy as np
 
-TCODE = 400e-9          # must equal the bench's tcode
-SAMPLE_BEFORE = 10e-9
+TCODE = 100e-9          # must equal the bench's tcode
+SAMPLE_BEFORE = 2e-9
 
 
 def main():
@@ -24,7 +24,10 @@ def main():
     if data.ndim != 2 or data.shape[1] < 2 or data[-1, 0] < t_end - SAMPLE_BEFORE:
         sys.exit(f"error: {path} does not cover the 256 codes (to {t_end:.4g} s)")
     t_s = (np.arange(256) + 1) * TCODE - SAMPLE_BEFORE
-    v = np.interp(t_s, data[:, 0], data[:, 1])
+    n = np.arange(256)
+    gray = n ^ (n >> 1)
+    v = np.empty(256)
+    v[gray] = np.interp(t_s, data[:, 0], data[:, 1])
     lsb = (v[255] - v[0]) / 255.0
     if not lsb > 0:
         sys.exit(f"error: non-increasing transfer (LSB {lsb:.4g} V)")

@@ -1,11 +1,11 @@
 * vi_conv block bench (blom-ladder).
 * AVDD ramps from 0 to {vdd} in 5 us (start-up), is quiet until 60 us, then carries
 * 100 mV p-p at 1 MHz (design review, DR6). IREF drives a stand-in for the ladder's
-* reference diode: 4 series hv NMOS units (w 72u, l 9.2u, ng 8), all gates at IREF.
+* reference diode: 16 series hv NMOS units (w 288u, l 3.45u, ng 8), all gates at IREF.
 * IBIAS and ITH sink into 1.0 V sources. VREF = 0.6 V.
 * Prints: iref_ua ibias_ua ith_ua iavdd_ua (means over 55..60 us, the end of the quiet
 * part of the transient), iref_ratio_err_pct (IREF against 8 x VREF / Rset, Rset read
-* from a replica of its 150 units at the same bias), iref_ripple_pct (IREF p-p over
+* from a replica of its 25 units at the same bias), iref_ripple_pct (IREF p-p over
 * 64..70 us as a % of IREF), pm_deg (from an .ac run, see below).
 
 .option method=gear reltol=1e-4
@@ -21,43 +21,40 @@ xvi AVDD 0 VREF IREF IBIAS ITH vi_conv
 
 * IREF into the reference-diode stand-in, through an ammeter
 viref IREF ird 0
-xd1 ird ird d2 0 sg13_hv_nmos w=72u l=9.2u ng=8 m=1
-xd2 d2 ird d3 0 sg13_hv_nmos w=72u l=9.2u ng=8 m=1
-xd3 d3 ird d4 0 sg13_hv_nmos w=72u l=9.2u ng=8 m=1
-xd4 d4 ird 0 0 sg13_hv_nmos w=72u l=9.2u ng=8 m=1
+xd0 ird ird d1 0 sg13_hv_nmos w=288u l=3.45u ng=8 m=1
+xd1 d1 ird d2 0 sg13_hv_nmos w=288u l=3.45u ng=8 m=1
+xd2 d2 ird d3 0 sg13_hv_nmos w=288u l=3.45u ng=8 m=1
+xd3 d3 ird d4 0 sg13_hv_nmos w=288u l=3.45u ng=8 m=1
+xd4 d4 ird d5 0 sg13_hv_nmos w=288u l=3.45u ng=8 m=1
+xd5 d5 ird d6 0 sg13_hv_nmos w=288u l=3.45u ng=8 m=1
+xd6 d6 ird d7 0 sg13_hv_nmos w=288u l=3.45u ng=8 m=1
+xd7 d7 ird d8 0 sg13_hv_nmos w=288u l=3.45u ng=8 m=1
+xd8 d8 ird d9 0 sg13_hv_nmos w=288u l=3.45u ng=8 m=1
+xd9 d9 ird d10 0 sg13_hv_nmos w=288u l=3.45u ng=8 m=1
+xd10 d10 ird d11 0 sg13_hv_nmos w=288u l=3.45u ng=8 m=1
+xd11 d11 ird d12 0 sg13_hv_nmos w=288u l=3.45u ng=8 m=1
+xd12 d12 ird d13 0 sg13_hv_nmos w=288u l=3.45u ng=8 m=1
+xd13 d13 ird d14 0 sg13_hv_nmos w=288u l=3.45u ng=8 m=1
+xd14 d14 ird d15 0 sg13_hv_nmos w=288u l=3.45u ng=8 m=1
+xd15 d15 ird 0 0 sg13_hv_nmos w=288u l=3.45u ng=8 m=1
 
 vib IBIAS 0 1.0
 vith ITH 0 1.0
 
-* replica of Rset (150 project units, the same as the cell's) at VREF, for its value
-.subckt ru10 a b
-xr1 a n1 0 rppd w=2e-6 l=7.47e-6 m=1 b=0
-xr2 n1 n2 0 rppd w=2e-6 l=7.47e-6 m=1 b=0
-xr3 n2 n3 0 rppd w=2e-6 l=7.47e-6 m=1 b=0
-xr4 n3 n4 0 rppd w=2e-6 l=7.47e-6 m=1 b=0
-xr5 n4 n5 0 rppd w=2e-6 l=7.47e-6 m=1 b=0
-xr6 n5 n6 0 rppd w=2e-6 l=7.47e-6 m=1 b=0
-xr7 n6 n7 0 rppd w=2e-6 l=7.47e-6 m=1 b=0
-xr8 n7 n8 0 rppd w=2e-6 l=7.47e-6 m=1 b=0
-xr9 n8 n9 0 rppd w=2e-6 l=7.47e-6 m=1 b=0
-xr10 n9 b 0 rppd w=2e-6 l=7.47e-6 m=1 b=0
+* replica of Rset (25 units of the project's 6 kOhm rppd unit, as in the cell) at VREF, for its value
+.subckt ru5 a b
+xr1 a n1 0 rppd w=2e-6 l=46.15e-6 m=1 b=0
+xr2 n1 n2 0 rppd w=2e-6 l=46.15e-6 m=1 b=0
+xr3 n2 n3 0 rppd w=2e-6 l=46.15e-6 m=1 b=0
+xr4 n3 n4 0 rppd w=2e-6 l=46.15e-6 m=1 b=0
+xr5 n4 b 0 rppd w=2e-6 l=46.15e-6 m=1 b=0
 .ends
 vrr rr 0 0.6
-xq1 rr q1 ru10
-xq2 q1 q2 ru10
-xq3 q2 q3 ru10
-xq4 q3 q4 ru10
-xq5 q4 q5 ru10
-xq6 q5 q6 ru10
-xq7 q6 q7 ru10
-xq8 q7 q8 ru10
-xq9 q8 q9 ru10
-xq10 q9 q10 ru10
-xq11 q10 q11 ru10
-xq12 q11 q12 ru10
-xq13 q12 q13 ru10
-xq14 q13 q14 ru10
-xq15 q14 0 ru10
+xq1 rr q1 ru5
+xq2 q1 q2 ru5
+xq3 q2 q3 ru5
+xq4 q3 q4 ru5
+xq5 q4 0 ru5
 
 .control
 set filetype=binary
