@@ -7,7 +7,11 @@
 .subckt blom_ladder AVDD AVSS DVDD DVSS VREF D7 D6 D5 D4 D3 D2 D1 D0
 + TA7 TA6 TA5 TA4 TA3 TA2 TA1 TA0 TB7 TB6 TB5 TB4 TB3 TB2 TB1 TB0 TT THS STB OUTP OUTN CMP
 * bias: VREF / Rset -> IREF (32 uA, the ladder's reference diode), IBIAS (8 uA), ITH (4 uA)
-xvi AVDD AVSS VREF IREF IBIAS ITH vi_conv
+xvi AVDD AVSS VREF IREFV IBIASV ITHV vi_conv
+* current monitors (0 V) on the three bias lines, read by the start-up bench
+vmiref IREFV IREF 0
+vmibias IBIASV IBIAS 0
+vmith ITHV ITH 0
 xcb AVDD AVSS IBIAS VCAS VSWH cas_bias
 * the ladder with its cascodes and switches
 xlad AVSS IREF VCAS OUTP OUTN TA TB AVDD
@@ -26,4 +30,5 @@ xdt AVDD AVSS DVDD VSWH DVSS TT DVSS GPT GNT GAT GBT sw_drv
 * self-test comparator and the output loads
 xst AVDD AVSS DVDD TA TB ITH THS STB CMP st_comp
 xld AVDD AVSS OUTP OUTN out_load
+.include spice/wire_loads.spice
 .ends blom_ladder
