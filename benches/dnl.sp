@@ -8,7 +8,10 @@ blom-ladder dnl bench: Vp - Vn at all 256 codes, INL and DNL by benches/linearit
 * trtol=1000, so the step follows Newton's convergence and not the truncation-error
 * estimate at each edge (23 points a code instead of 104); the sampled values agree within
 * 5 uV (0.001 LSB) with a run at the default trtol and a 5 ns step (typ, codes 0..10).
-* A 20 ns step stopped with 'timestep too small' at an input edge (F3).
+* A 20 ns step stopped with 'timestep too small' at an input edge (F3). KLU factors the
+* matrix (with internal nodes, about 5,000) in a thirtieth of Sparse's time; rshunt=1e12 (1 pS
+* from every node to ground, 3 pA at most) keeps KLU's pivots from a node that an off device
+* leaves without a conductance (F3).
 .include benches/macro_tb.spice
 .include benches/st_idle.spice
 vavdd AVDD 0 {vdd}
@@ -33,7 +36,7 @@ bd3 iD3 0 V = V(g3) * V(DVDD)
 bd2 iD2 0 V = V(g2) * V(DVDD)
 bd1 iD1 0 V = V(g1) * V(DVDD)
 bd0 iD0 0 V = V(g0) * V(DVDD)
-.options method=gear reltol=1e-4 trtol=1000
+.options method=gear reltol=1e-4 trtol=1000 klu rshunt=1e12
 .control
 save v(OUTP) v(OUTN)
 tran 10n 25.6u

@@ -26,7 +26,8 @@ bd3 iD3 0 V = V(DVDD)
 bd2 iD2 0 V = V(DVDD)
 bd1 iD1 0 V = V(DVDD)
 bd0 iD0 0 V = V(DVDD)
-.options method=gear reltol=1e-4
+* KLU with rshunt=1e12 (1 pS from each node to ground): docs/failures.md, F3
+.options method=gear reltol=1e-4 klu rshunt=1e12
 .control
 save v(OUTP) v(OUTN) v(xdut.VSWH) v(xdut.VCAS) v(AVDD) v(DVDD)
 * 1. AVDD ripple

@@ -17,7 +17,8 @@ vd3 iD3 0 0
 vd2 iD2 0 0
 vd1 iD1 0 0
 vd0 iD0 0 0
-.options method=gear reltol=1e-4
+* KLU with rshunt=1e12 (1 pS from each node to ground): docs/failures.md, F3
+.options method=gear reltol=1e-4 klu rshunt=1e12
 .control
 save i(v.xdut.vmiref) i(v.xdut.vmibias) i(v.xdut.vmith)
 tran 10n 50u 0 50n

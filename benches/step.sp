@@ -22,7 +22,8 @@ vs3 iD3 0 pulse({dvdd} 0 20n 100p 100p 1 2)
 vs2 iD2 0 pulse({dvdd} 0 20n 100p 100p 1 2)
 vs1 iD1 0 pulse({dvdd} 0 20n 100p 100p 1 2)
 vs0 iD0 0 pulse({dvdd} 0 20n 100p 100p 1 2)
-.options method=gear reltol=1e-4
+* KLU with rshunt=1e12 (1 pS from each node to ground): docs/failures.md, F3
+.options method=gear reltol=1e-4 klu rshunt=1e12
 .control
 save v(OUTP) v(OUTN) v(xdut.VSWH)
 tran 1n 620n

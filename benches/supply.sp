@@ -19,7 +19,8 @@ ecd3 iD3 0 iCODE 0 1
 ecd2 iD2 0 iCODE 0 1
 ecd1 iD1 0 iCODE 0 1
 ecd0 iD0 0 iCODE 0 1
-.options method=gear reltol=1e-4
+* KLU with rshunt=1e12 (1 pS from each node to ground): docs/failures.md, F3
+.options method=gear reltol=1e-4 klu rshunt=1e12
 .control
 save i(vavdd) i(vdvdd) v(OUTP) v(OUTN)
 tran 2n 1.2u
