@@ -11,9 +11,13 @@ CORNERS  := typ slow fast
 CORNER   ?= typ
 PYTHON   ?= python3
 
-.PHONY: all netlists rtl dnl psrr selftest yield seq_rtl test clean check-corner
+.PHONY: all deps netlists rtl dnl psrr selftest yield seq_rtl test clean check-corner
 
 all: netlists rtl
+
+# The measurement scripts' Python packages, installed where they are missing.
+deps:
+	@$(PYTHON) -c 'import numpy, scipy' 2>/dev/null || $(PYTHON) -m pip install --quiet numpy scipy
 
 netlists: $(NETLISTS)
 
@@ -35,15 +39,44 @@ build/rtl/st_seq.vvp: rtl/st_seq.sv
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "error: unknown corner '$(CORNER)'; use one of: $(CORNERS)" >&2; exit 2;; esac
 
-# INL and DNL over all 256 codes at one corner, nominal devices.
-dnl: check-corner netlists
-	signoff sim $(CONFIG) dnl --corner $(CORNER) --samples 0
-	@tab=build/signoff/blom_ladder.sim.dnl/spec/dnl/$(CORNER)/dnl_table.csv; \
-	  test -s $$tab || { echo "error: no DNL table was written ($$tab)" >&2; exit 1; }; \
-	  echo "per-code table: $$tab"
+# INL and DNL over all 256 codes at one corner, nominal devices: the per-code table (code,
+# Vp - Vn, DNL and INL in LSB), then the worst figures.
+DNL_RUN = build/signoff/blom_ladder.sim.dnl/spec/dnl/$(CORNER)
+dnl: check-corner deps netlists
+	@status=0; signoff sim $(CONFIG) dnl --corner $(CORNER) --samples 0 > /dev/null || status=$$?; \
+	  tab=$(DNL_RUN)/dnl_table.csv; \
+	  test -s $$tab || { echo "error: no DNL table was written ($$tab); see $(DNL_RUN)/run.log" >&2; exit 1; }; \
+	  awk -F, 'NR == 1 { printf "%5s %12s %9s %9s\n", "code", "Vp-Vn (V)", "DNL", "INL"; next } \
+	    { printf "%5d %12.6f %9s %9.4f\n", $$1, $$2, ($$3 == "nan" ? "-" : sprintf("%.4f", $$3)), $$4 }' $$tab; \
+	  sed -n 's/^\(lsb_mv\|dnl_worst_lsb\|dnl_worst_code\|inl_worst_lsb\|inl_worst_code\) = /\1 = /p' $(DNL_RUN)/post.log; \
+	  echo "corner $(CORNER), nominal devices; table: $$tab"; exit $$status
 
-psrr selftest:
-	@echo "error: 'make $@' has no bench yet (listed in signoff/pending)" >&2; exit 1
+# Supply rejection at one corner (benches/psrr.sp): code 255, 100 mV p-p on AVDD at 1 MHz, then
+# on DVDD at 10 MHz. Prints each supply's Vp - Vn peak to peak in LSB (1 LSB = 4 mV); fails if
+# the run fails or a row misses.
+PSRR_RUN = build/signoff/blom_ladder.sim.psrr/spec/psrr/$(CORNER)
+psrr: check-corner netlists
+	@status=0; signoff sim $(CONFIG) psrr --corner $(CORNER) || status=$$?; \
+	  log=$(PSRR_RUN)/run.log; \
+	  for s in avdd dvdd; do \
+	    v=$$(sed -n "s/^$${s}_pp_mv = *\([-+0-9.eE]*\)$$/\1/p" $$log 2>/dev/null | tail -n 1); \
+	    if [ -n "$$v" ]; then \
+	      awk -v s=$$s -v v=$$v 'BEGIN { printf "%s ripple 100 mV p-p: Vp - Vn %.3g mV p-p = %.3g LSB (corner $(CORNER))\n", toupper(s), v, v / 4 }'; \
+	    else echo "error: no $${s}_pp_mv in $$log (the run failed)" >&2; status=1; fi; \
+	  done; exit $$status
+
+# The self-test with st_seq in the loop on the whole macro at one corner: the unfaulted part and
+# the three fault cases of the st_fault row, JOBS runs at a time (default 4, about 5 min each).
+# Prints each run's flags, bit 7 first (1 = flagged, 0 = passed); fails if a run or a row fails.
+SELFTEST_RUNS := build/signoff/blom_ladder.sim.selftest/spec/selftest
+selftest: check-corner netlists rtl
+	@status=0; signoff sim $(CONFIG) selftest --corner $(CORNER) -j $(or $(JOBS),4) || status=$$?; \
+	  for run in $(SELFTEST_RUNS)/$(CORNER) $(SELFTEST_RUNS)/$(CORNER)_fault_case_*; do \
+	    log=$$run/post.log; \
+	    if [ -s $$log ] && grep -q '^flag0 = ' $$log; then \
+	      echo "$${run##*/}: flags bit 7..0 = $$(sed -n 's/^flag[0-7] = \([01]\)$$/\1/p' $$log | tr -d '\n')"; \
+	    else echo "$${run##*/}: no flags (the run failed; see $$run)" >&2; status=1; fi; \
+	  done; exit $$status
 
 yield:
 	@echo "error: 'make yield' comes with the Verilog-A model, not built yet (listed in signoff/pending)" >&2; exit 1
@@ -52,7 +85,7 @@ seq_rtl:
 	bash tb/run_seq_rtl.sh
 
 # What .ci/run calls: build everything, then the project's sign-off.
-test: netlists rtl
+test: deps netlists rtl
 	signoff run $(CONFIG)
 
 clean:

@@ -14,6 +14,10 @@
 * and on the TA side for the low trip (design review DR2), never a negative current.
 * The end points of each search (0 and 3 uA) are checked first; a search whose end
 * points do not bracket a trip prints no figure.
+* Second slot (design review DR13): the low trip is searched again at 1 and 128 uA with the
+* sequencer's timing after THS flips: the operating point holds THS = 1, THS's buffer
+* input falls at 50 ns and STB's rises 300 ns later (3 cycles); CMP is read at 400 ns.
+* low_seq_lsb_* against low_lsb_* is what the flip leaves unsettled at the strobe.
 * Settling: both currents step from 0 to I at 20 ns (THS = 1, I_A = I_B = I); the
 * error in LSB is the TA-TB voltage difference less its final (operating-point) value,
 * divided by the measured transresistance d(V_TA - V_TB)/dI_B at that current.
@@ -40,9 +44,12 @@ cta TA 0 0.5p
 ctb TB 0 0.5p
 
 * logic inputs through kit standard cells on DVDD
-vsel sel 0 dc 0
+* THS level: vsel (dc) plus vselp (a step for the second-slot searches, else 0)
+vsel sel0 0 dc 0
+vselp sel sel0 pwl(0 0 1 0)
 bthsi thsi 0 v = v(sel)*v(DVDD)
-vstbi stbi 0 pwl(0 0 100n 0 100.1n {dvdd})
+vstbl stbl 0 pwl(0 0 100n 0 100.1n 1)
+bstbi stbi 0 v = v(stbl)*v(DVDD)
 xbt THS thsi DVDD 0 sg13g2_buf_1
 xbs STB stbi DVDD 0 sg13g2_buf_1
 ccmp CMP 0 1p
@@ -56,26 +63,40 @@ let dvdd_v = 0
 let ok = 1
 
 * ---------------- trip-point searches ----------------
-* cases: 1 = high trip at 1 uA, 2 = low at 1 uA, 3 = high at 128 uA, 4 = low at 128 uA
-let trips = vector(4)
-let valid = vector(4) * 0
+* cases: 0 = high trip at 1 uA, 1 = low at 1 uA, 2 = high at 128 uA, 3 = low at 128 uA,
+* 4 = low at 1 uA and 5 = low at 128 uA with the second slot's timing
+let trips = vector(6)
+let valid = vector(6) * 0
 let icase = 0
-while icase < 4
+while icase < 6
+  let ibase = 128e-6
   if icase < 2
     let ibase = 1e-6
-  else
-    let ibase = 128e-6
+  end
+  if icase = 4
+    let ibase = 1e-6
   end
   let ishigh = 1
   if icase = 1
     let ishigh = 0
   end
-  if icase = 3
+  if icase >= 3
     let ishigh = 0
   end
+  let tend = 200e-9
+  let tlow = 95e-9
+  let tread = 150.1e-9
   alter vca dc = ibase
   alter vcb dc = ibase
   alter vsel dc = ishigh
+  if icase >= 4
+    alter vsel dc = 1
+    alter @vselp[pwl] = [ 0 0 50n 0 50.1n -1 1 -1 ]
+    alter @vstbl[pwl] = [ 0 0 350n 0 350.1n 1 ]
+    let tend = 450e-9
+    let tlow = 345e-9
+    let tread = 400.1e-9
+  end
   let lo = 0
   let hi = 3e-6
   let bad = 0
@@ -97,9 +118,9 @@ while icase < 4
       alter vda dc = d
       alter vdb dc = 0
     end
-    tran 0.5n 200n
-    meas tran cmp_low find v(CMP) at=95n
-    meas tran cmp_hi find v(CMP) at=150.1n
+    tran 0.5n $&tend
+    meas tran cmp_low find v(CMP) at=$&tlow
+    meas tran cmp_hi find v(CMP) at=$&tread
     meas tran dvm find v(DVDD) at=50n
     let cl = cmp_low / dvm
     let ch = cmp_hi / dvm
@@ -137,6 +158,8 @@ while icase < 4
   if bad = 0
     let valid[icase] = 1
   end
+  alter @vselp[pwl] = [ 0 0 1 0 ]
+  alter @vstbl[pwl] = [ 0 0 100n 0 100.1n 1 ]
   let icase = icase + 1
 end
 alter vda dc = 0
@@ -247,6 +270,14 @@ end
 if valid[3] = 1
   let fig = trips[3]
   echo "low_lsb_128 = $&fig"
+end
+if valid[4] = 1
+  let fig = trips[4]
+  echo "low_seq_lsb_1 = $&fig"
+end
+if valid[5] = 1
+  let fig = trips[5]
+  echo "low_seq_lsb_128 = $&fig"
 end
 if vmin_a < 10
   echo "ta_min_v = $&vmin_a"

@@ -1,0 +1,177 @@
+#!/usr/bin/env python3
+"""Self-test trip points of blom-ladder from the st_threshold bench's transient.
+
+The bench (benches/st_threshold.sp) writes st_threshold_wave.txt (time, V_d = V(TB) - V(TA),
+the ladder's TA and TB currents I_A and I_B, the bit-0 TB switch current, CMP, STB, THS,
+DVDD) and one 'st_schedule' line a bit in its log. For each bit k this script takes:
+
+  static search (THS held; the added current at 1.0 and at 2.0 uA, each after a hold):
+    V_d at the two steps; their difference gives the slope s = |dV_d/dI| (about R/2) and, by
+    interpolation, the static trip; if V_d has the same sign at both ends, no figure;
+  trip at the sequence's timing: V_d 1 ns before STB's buffer input rises, with the added
+  current d0 = 1.5 uA in place since the configuration edge (high) or since before the THS
+  edge (low): d_trip = d0 + V_d / s (high, TB side) or d0 - V_d / s (low, TA side); it must lie
+  inside the searched interval [1.0, 2.0] uA, or no figure;
+  strobe check: CMP 50 ns after STB rises must read 1 exactly when d0 is beyond d_trip (not
+    checked when the two are closer than 0.03 LSB), must read the same 99 ns after, and must
+    be 0 2 ns before STB rises; otherwise no figure;
+  figure: high_lsb_bK = (I_B + d_trip - I_A) / LSB, low_lsb_bK = (I_A + d_trip - I_B) / LSB,
+    I_A and I_B at the strobe, LSB = the bit-0 leg's current (I_B in bit 0's configuration).
+
+Prints every bit's pair, the static trips (high_static_lsb_bK, low_static_lsb_bK) and,
+when all eight bits have a figure, high_lsb and low_lsb: the bits' figures furthest from
+1.5 LSB. Also prints the transresistance and the number of strobe checks that failed.
+"""
+import os
+import re
+import sys
+import numpy as np
+
+SETTLE_READ = 2e-9      # static reads: this long before the next step
+STROBE_READ = 1e-9      # V_d read this long before STB's buffer input rises
+CMP_AT = 50e-9          # CMP valid this long after STB rises (interfaces: 50 ns)
+CMP_HOLD = 99e-9        # and still valid here (STB is high for one 100 ns cycle)
+CHECK_MARGIN_LSB = 0.03
+# the sequencer's timing that the bench must follow (rtl/st_seq.sv)
+SEQ_SLOT1 = {7: 8, 6: 8, 5: 10, 4: 12, 3: 16, 2: 24, 1: 36, 0: 48}
+SEQ_SLOT2 = 3
+
+
+def fail(msg):
+    print(f"error: {msg}")
+    sys.exit(1)
+
+
+def read_schedule(log):
+    rows = {}
+    for line in open(log, errors="replace"):
+        if line.startswith("st_schedule "):
+            fields = dict(item.split("=", 1) for item in line.split()[1:])
+            rows[int(float(fields["k"]))] = {key: float(val) for key, val in fields.items()}
+    return rows
+
+
+def check_sequencer_timing(rows, root):
+    """The bench's slots must be the sequencer's: compare with rtl/st_seq.sv when it is there."""
+    for k in range(8):
+        if int(rows[k]["slot1"]) != SEQ_SLOT1[k] or int(rows[k]["nsecond"]) != SEQ_SLOT2:
+            fail(f"bit {k}: the bench's slots ({rows[k]['slot1']:.0f}, {rows[k]['nsecond']:.0f}) "
+                 f"are not the sequencer's ({SEQ_SLOT1[k]}, {SEQ_SLOT2})")
+    rtl = os.path.join(root, "rtl", "st_seq.sv")
+    if not os.path.exists(rtl):
+        return
+    text = open(rtl).read()
+    m = re.search(r"SLOT2\s*=\s*6'd(\d+)", text)
+    if not m or int(m.group(1)) != SEQ_SLOT2:
+        fail("rtl/st_seq.sv: SLOT2 is not the bench's second slot")
+    table = dict((int(k), int(v)) for k, v in re.findall(r"3'd(\d):\s*slot1\s*=\s*6'd(\d+);", text))
+    default = re.search(r"default:\s*slot1\s*=\s*6'd(\d+);", text)
+    if default:
+        table.setdefault(0, int(default.group(1)))
+    if table != SEQ_SLOT1:
+        fail(f"rtl/st_seq.sv: slot1 table {table} is not the bench's {SEQ_SLOT1}")
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ["SIGNOFF_DIR"]
+    wave = os.path.join(folder, "st_threshold_wave.txt")
+    log = os.path.join(folder, "run.log")
+    if not os.path.exists(wave):
+        fail(f"{wave} is missing (the transient did not finish)")
+    rows = read_schedule(log)
+    if sorted(rows) != list(range(8)):
+        fail(f"{log}: the schedule of bits 0..7 is missing")
+    check_sequencer_timing(rows, os.getcwd())
+    data = np.loadtxt(wave, skiprows=1)
+    t = data[:, 0]
+    vd, ia, ib, ib0, cmp_v, stb, ths, dv = (data[:, i] for i in range(1, 9))
+    t_end = max(r["tlh"] for r in rows.values())
+    if t[-1] < t_end:
+        fail(f"the transient stops at {t[-1]:.4g} s, before the schedule's end {t_end:.4g} s")
+
+    def at(x, when):
+        return float(np.interp(when, t, x))
+
+    def logic(when):
+        return at(cmp_v, when) / at(dv, when)
+
+    lsb = at(ib0, rows[0]["ts1"] - STROBE_READ)
+    if not lsb > 0:
+        fail(f"bit 0's leg current is {lsb:.4g} A")
+    print(f"lsb_ua = {lsb * 1e6:.5f}")
+
+    figures = {"high": {}, "low": {}}
+    bad_strobes = 0
+    for k in range(7, -1, -1):
+        r = rows[k]
+        d0, dlo, dhi = r["d0"], r["dlo"], r["dhi"]
+        for side in ("high", "low"):
+            if side == "high":
+                ts, t_lo, t_hi = r["ts1"], r["thl"], r["thh"]
+                sign = -1.0     # V_d falls as the TB current rises; V_d < 0 means CMP = 1
+                want_ths = 1
+            else:
+                ts, t_lo, t_hi = r["ts2"], r["tll"], r["tlh"]
+                sign = 1.0      # V_d rises with the TA current; V_d > 0 means CMP = 1
+                want_ths = 0
+            if round(at(ths, ts - STROBE_READ) / at(dv, ts - STROBE_READ)) != want_ths:
+                fail(f"bit {k} {side}: THS is not {want_ths} at the strobe")
+            v_lo = at(vd, t_lo - SETTLE_READ)
+            v_hi = at(vd, t_hi - SETTLE_READ)
+            slope = sign * (v_hi - v_lo) / (dhi - dlo)      # V per A, > 0
+            name = f"{side}_lsb_b{k}"
+            if not slope > 0:
+                print(f"# {name}: no figure, V_d does not move the right way (slope {slope:.4g} V/A)")
+                continue
+            if (v_lo > 0) == (v_hi > 0):
+                print(f"# {name}: no figure, the search 1.0..2.0 uA does not bracket a trip "
+                      f"(V_d {v_lo * 1e3:.2f} and {v_hi * 1e3:.2f} mV)")
+                continue
+            d_static = dlo - sign * v_lo / slope
+            v_s = at(vd, ts - STROBE_READ)
+            d_trip = d0 - sign * v_s / slope
+            i_a = at(ia, ts - STROBE_READ)
+            i_b = at(ib, ts - STROBE_READ)
+            if side == "high":
+                fig = (i_b + d_trip - i_a) / lsb
+                fig_static = (i_b + d_static - i_a) / lsb
+            else:
+                fig = (i_a + d_trip - i_b) / lsb
+                fig_static = (i_a + d_static - i_b) / lsb
+            print(f"{side}_static_lsb_b{k} = {fig_static:.4f}")
+            if not dlo <= d_trip <= dhi:
+                print(f"# {name}: no figure, the trip at the strobe ({d_trip * 1e6:.3f} uA) "
+                      f"is outside the search")
+                continue
+            # the comparator's own verdict at the strobe
+            c_low = logic(ts - 2e-9)
+            c_on = logic(ts + CMP_AT)
+            c_hold = logic(ts + CMP_HOLD)
+            ok = c_low < 0.2 and (c_on > 0.8 or c_on < 0.2) and (c_on > 0.5) == (c_hold > 0.5)
+            if abs(d0 - d_trip) / lsb >= CHECK_MARGIN_LSB:
+                ok = ok and (c_on > 0.5) == (d0 > d_trip)
+            print(f"# {name}: slope {slope * 1e-6:.4f} V/uA, d_trip {d_trip * 1e6:.4f} uA "
+                  f"(static {d_static * 1e6:.4f}), I_A {i_a * 1e6:.4f} uA, I_B {i_b * 1e6:.4f} uA, "
+                  f"CMP {c_low:.2f}/{c_on:.2f}/{c_hold:.2f}")
+            if not ok:
+                bad_strobes += 1
+                print(f"# {name}: no figure, the strobe disagrees (CMP before, at 50 ns, at 99 ns: "
+                      f"{c_low:.2f} {c_on:.2f} {c_hold:.2f}; d0 {d0 * 1e6:.3f} uA, "
+                      f"trip {d_trip * 1e6:.4f} uA)")
+                continue
+            figures[side][k] = fig
+            print(f"{name} = {fig:.4f}")
+            if side == "high":
+                print(f"rt_kohm_b{k} = {slope * 1e-3:.2f}")
+    print(f"strobe_errors = {bad_strobes}")
+    for side in ("high", "low"):
+        if len(figures[side]) == 8:
+            worst = max(figures[side].values(), key=lambda x: abs(x - 1.5))
+            print(f"{side}_lsb = {worst:.4f}")
+        else:
+            missing = sorted(set(range(8)) - set(figures[side]))
+            print(f"# {side}_lsb: no figure, bits {missing} have none")
+
+
+if __name__ == "__main__":
+    main()
