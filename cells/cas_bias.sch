@@ -10,8 +10,8 @@ T {replica's VGS (~1.0 V typ), above the ladder's Vdsat by ~0.4 V, tracking the 
 T {VSWH: a low-impedance supply for the nine drivers' output stages (architecture, cas_bias; DR14).
 Reference VRS = the replica stack (MB2, MR2, the VCAS stack's copy) plus 8 uA x 50 kOhm rppd (0.4 V, fixed: I ~ VREF/Rset).
 Error amplifier MI1/MI2 with the mirror ML1/ML2 and RA drives the PMOS pass device MPS; MBL bleeds 24 uA so MPS
-always has gm. The reservoir (MCR + CR, ~177 pF) supplies the fast charge of a code step (at 127 -> 128, 1.26 pC from
-the drivers within ~2 ns, and the gate lines' share); the loop (crossover ~4 MHz) restores VSWH. Dominant pole: VSWH.
+always has gm. The reservoir (MCR + CR, ~129 pF) supplies the fast charge of a code step (at 127 -> 128, about 0.66 pC
+through the drivers within ~2 ns: the switch gates and their lines); the loop (crossover ~5 MHz) restores VSWH. Dominant pole: VSWH.
 Vfb (0 V) joins VSWH to the error amplifier's feedback gate FB: the break point of the loop's phase-margin run.} -400 -490 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -400 -275 0 0 {name=p2 lab=AVSS}
@@ -184,21 +184,22 @@ the feedback gate)} 1960 -50 0 0 0.15 0.15 {}
 N 2220 -60 2360 -60 {}
 N 2360 -60 2360 30 {}
 N 2360 30 2380 30 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 30 0 0 {name=MCR l=5u w=200u ng=20 m=30 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 30 0 0 {name=MCR l=5u w=200u ng=20 m=22 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 0 0 1 {name=l46 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2420 30 0 1 {name=l47 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2420 60 0 1 {name=l48 sig_type=std_logic lab=AVSS}
-T {MCR reservoir: hv NMOS gate capacitance, 30 units of
-200u x 5u (20 fingers of 10u x 5u), 30,000 um2, ~133 pF
+T {MCR reservoir: hv NMOS gate capacitance, 22 units of
+200u x 5u (20 fingers of 10u x 5u), 22,000 um2, ~97 pF
 at VSWH (4.4 fF/um2, inverted). L 5 um keeps the channel's
 RC (estimate ~0.1 ns) well below the ~1 ns of the step's charge.
-Sized for the measured step charge: 1.26 pC from the
-drivers (0.89 pC of it their level-shifter latches) plus
-the switch gate lines, <= 10 mV at typ, slow and fast} 2360 100 0 0 0.15 0.15 {}
+Sized with CR for the measured step charge: a 127 -> 128 step
+draws about 0.66 pC through the drivers (switch gates and
+their lines; the drivers' latches sit on AVDD): droop about
+7 mV at typ, slow and fast (limit 10 mV), recovered in < 45 ns} 2360 100 0 0 0.15 0.15 {}
 N 2360 -60 2500 -60 {}
-C {sg13g2_pr/cap_cmim.sym} 2500 -30 0 0 {name=CR model=cap_cmim w=77e-6 l=77e-6 m=5 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2500 -30 0 0 {name=CR model=cap_cmim w=74e-6 l=74e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 2500 0 0 1 {name=l49 sig_type=std_logic lab=AVSS}
-T {CR: MIM over MCR (5 x 77 um x 77 um, ~44 pF),
+T {CR: MIM over MCR (4 x 74 um x 74 um, ~32 pF),
 the same footprint} 2540 -30 0 0 0.15 0.15 {}
 N 2500 -60 2600 -60 {}
 C {lab_pin.sym} 2600 -60 0 1 {name=l50 sig_type=std_logic lab=VSWH}

@@ -4,301 +4,337 @@ K {}
 V {}
 S {}
 E {}
-T {sw_drv: switch driver of one ladder leg (blom-ladder).} -400 -320 0 0 0.2 0.2 {}
-T {DVDD logic (lv devices): SN = D & !(TA|TB), SP = !D & !(TA|TB).} -400 -300 0 0 0.2 0.2 {}
-T {Four cascoded cross-coupled level shifters into the VSWH domain (hv devices); the lv} -400 -280 0 0 0.2 0.2 {}
-T {pull-downs are cascoded by hv NMOS with gate at DVDD, so they never see VSWH.} -400 -260 0 0 0.2 0.2 {}
-T {GP/GN output inverters: strong pull-up, weak pull-down, so the rising edge leads and} -400 -240 0 0 0.2 0.2 {}
-T {the two switches cross while both conduct (the leg's node never collapses). Static current 0.} -400 -220 0 0 0.2 0.2 {}
-C {iopin.sym} -400 -100 0 0 {name=p1 lab=AVDD}
-C {iopin.sym} -400 -80 0 0 {name=p2 lab=AVSS}
-C {iopin.sym} -400 -60 0 0 {name=p3 lab=DVDD}
-C {iopin.sym} -400 -40 0 0 {name=p4 lab=VSWH}
-C {iopin.sym} -400 -20 0 0 {name=p5 lab=D}
-C {iopin.sym} -400 0 0 0 {name=p6 lab=TA}
-C {iopin.sym} -400 20 0 0 {name=p7 lab=TB}
-C {iopin.sym} -400 40 0 0 {name=p8 lab=GP}
-C {iopin.sym} -400 60 0 0 {name=p9 lab=GN}
-C {iopin.sym} -400 80 0 0 {name=p10 lab=GA}
-C {iopin.sym} -400 100 0 0 {name=p11 lab=GB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MT1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l12 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} -20 0 0 0 {name=l13 sig_type=std_logic lab=TA}
-C {lab_pin.sym} 20 30 0 1 {name=l14 sig_type=std_logic lab=T1}
-C {lab_pin.sym} 20 0 0 1 {name=l15 sig_type=std_logic lab=DVDD}
-T {NOR2: TN = !(TA|TB)} 60 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MT2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 70 0 1 {name=l16 sig_type=std_logic lab=T1}
-C {lab_pin.sym} -20 100 0 0 {name=l17 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 20 130 0 1 {name=l18 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 20 100 0 1 {name=l19 sig_type=std_logic lab=DVDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MT3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 170 0 1 {name=l20 sig_type=std_logic lab=TN}
-C {lab_pin.sym} -20 200 0 0 {name=l21 sig_type=std_logic lab=TA}
-C {lab_pin.sym} 20 230 0 1 {name=l22 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 20 200 0 1 {name=l23 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 200 0 0 {name=MT4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 170 0 1 {name=l24 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 80 200 0 0 {name=l25 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 120 230 0 1 {name=l26 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 120 200 0 1 {name=l27 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MD1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 1 {name=l28 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 180 0 0 0 {name=l29 sig_type=std_logic lab=D}
-C {lab_pin.sym} 220 30 0 1 {name=l30 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 220 0 0 1 {name=l31 sig_type=std_logic lab=DVDD}
-T {DB = !D} 260 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MD2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 70 0 1 {name=l32 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 180 100 0 0 {name=l33 sig_type=std_logic lab=D}
-C {lab_pin.sym} 220 130 0 1 {name=l34 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 220 100 0 1 {name=l35 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MA01 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l36 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 280 0 0 0 {name=l37 sig_type=std_logic lab=D}
-C {lab_pin.sym} 320 30 0 1 {name=l38 sig_type=std_logic lab=SNB}
-C {lab_pin.sym} 320 0 0 1 {name=l39 sig_type=std_logic lab=DVDD}
-T {NAND2: SNB = !(D & TN)} 360 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MA02 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l40 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 380 0 0 0 {name=l41 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 420 30 0 1 {name=l42 sig_type=std_logic lab=SNB}
-C {lab_pin.sym} 420 0 0 1 {name=l43 sig_type=std_logic lab=DVDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MA03 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 70 0 1 {name=l44 sig_type=std_logic lab=SNB}
-C {lab_pin.sym} 280 100 0 0 {name=l45 sig_type=std_logic lab=D}
-C {lab_pin.sym} 320 130 0 1 {name=l46 sig_type=std_logic lab=NA0}
-C {lab_pin.sym} 320 100 0 1 {name=l47 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MA04 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=l48 sig_type=std_logic lab=NA0}
-C {lab_pin.sym} 280 200 0 0 {name=l49 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 320 230 0 1 {name=l50 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 320 200 0 1 {name=l51 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=MA11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 1 {name=l52 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 480 0 0 0 {name=l53 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 520 30 0 1 {name=l54 sig_type=std_logic lab=SPB}
-C {lab_pin.sym} 520 0 0 1 {name=l55 sig_type=std_logic lab=DVDD}
-T {NAND2: SPB = !(DB & TN)} 560 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MA12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l56 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 580 0 0 0 {name=l57 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 620 30 0 1 {name=l58 sig_type=std_logic lab=SPB}
-C {lab_pin.sym} 620 0 0 1 {name=l59 sig_type=std_logic lab=DVDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MA13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 70 0 1 {name=l60 sig_type=std_logic lab=SPB}
-C {lab_pin.sym} 480 100 0 0 {name=l61 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 520 130 0 1 {name=l62 sig_type=std_logic lab=NA1}
-C {lab_pin.sym} 520 100 0 1 {name=l63 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=MA14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 520 170 0 1 {name=l64 sig_type=std_logic lab=NA1}
-C {lab_pin.sym} 480 200 0 0 {name=l65 sig_type=std_logic lab=TN}
-C {lab_pin.sym} 520 230 0 1 {name=l66 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 520 200 0 1 {name=l67 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MI01 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 -30 0 1 {name=l68 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 680 0 0 0 {name=l69 sig_type=std_logic lab=SNB}
-C {lab_pin.sym} 720 30 0 1 {name=l70 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 720 0 0 1 {name=l71 sig_type=std_logic lab=DVDD}
-T {inverters giving each level shifter both inputs} 760 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MI02 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 70 0 1 {name=l72 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 680 100 0 0 {name=l73 sig_type=std_logic lab=SNB}
-C {lab_pin.sym} 720 130 0 1 {name=l74 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 720 100 0 1 {name=l75 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MI11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l76 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 780 0 0 0 {name=l77 sig_type=std_logic lab=SPB}
-C {lab_pin.sym} 820 30 0 1 {name=l78 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 820 0 0 1 {name=l79 sig_type=std_logic lab=DVDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=MI12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 70 0 1 {name=l80 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 780 100 0 0 {name=l81 sig_type=std_logic lab=SPB}
-C {lab_pin.sym} 820 130 0 1 {name=l82 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 820 100 0 1 {name=l83 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=MI21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l84 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 880 0 0 0 {name=l85 sig_type=std_logic lab=TA}
-C {lab_pin.sym} 920 30 0 1 {name=l86 sig_type=std_logic lab=TAB}
-C {lab_pin.sym} 920 0 0 1 {name=l87 sig_type=std_logic lab=DVDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MI22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 70 0 1 {name=l88 sig_type=std_logic lab=TAB}
-C {lab_pin.sym} 880 100 0 0 {name=l89 sig_type=std_logic lab=TA}
-C {lab_pin.sym} 920 130 0 1 {name=l90 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 920 100 0 1 {name=l91 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=MI31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -30 0 1 {name=l92 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 980 0 0 0 {name=l93 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 1020 30 0 1 {name=l94 sig_type=std_logic lab=TBB}
-C {lab_pin.sym} 1020 0 0 1 {name=l95 sig_type=std_logic lab=DVDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=MI32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 70 0 1 {name=l96 sig_type=std_logic lab=TBB}
-C {lab_pin.sym} 980 100 0 0 {name=l97 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 1020 130 0 1 {name=l98 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 1020 100 0 1 {name=l99 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=MLN1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 370 0 1 {name=l100 sig_type=std_logic lab=CN1}
-C {lab_pin.sym} 1180 400 0 0 {name=l101 sig_type=std_logic lab=SN}
-C {lab_pin.sym} 1220 430 0 1 {name=l102 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 1220 400 0 1 {name=l103 sig_type=std_logic lab=AVSS}
-T {lv pull-down: strong at DVDD 1.08 V, ss, -40 C} 1260 390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=MLN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 370 0 1 {name=l104 sig_type=std_logic lab=CN2}
-C {lab_pin.sym} 1380 400 0 0 {name=l105 sig_type=std_logic lab=SNB}
-C {lab_pin.sym} 1420 430 0 1 {name=l106 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 1420 400 0 1 {name=l107 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1200 300 0 0 {name=MKN1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 270 0 1 {name=l108 sig_type=std_logic lab=OBN}
-C {lab_pin.sym} 1180 300 0 0 {name=l109 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 1220 330 0 1 {name=l110 sig_type=std_logic lab=CN1}
-C {lab_pin.sym} 1220 300 0 1 {name=l111 sig_type=std_logic lab=AVSS}
-T {hv cascode, gate at DVDD: keeps the lv device below DVDD} 1260 290 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 300 0 0 {name=MKN2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 270 0 1 {name=l112 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 1380 300 0 0 {name=l113 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 1420 330 0 1 {name=l114 sig_type=std_logic lab=CN2}
-C {lab_pin.sym} 1420 300 0 1 {name=l115 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 200 0 0 {name=MXN1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 170 0 1 {name=l116 sig_type=std_logic lab=VSWH}
-C {lab_pin.sym} 1180 200 0 0 {name=l117 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 1220 230 0 1 {name=l118 sig_type=std_logic lab=OBN}
-C {lab_pin.sym} 1220 200 0 1 {name=l119 sig_type=std_logic lab=VSWH}
-T {cross-coupled hv PMOS: weak (long L), so the pull-downs win} 1260 190 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 200 0 0 {name=MXN2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 170 0 1 {name=l120 sig_type=std_logic lab=VSWH}
-C {lab_pin.sym} 1380 200 0 0 {name=l121 sig_type=std_logic lab=OBN}
-C {lab_pin.sym} 1420 230 0 1 {name=l122 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 1420 200 0 1 {name=l123 sig_type=std_logic lab=VSWH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 0 0 0 {name=MON1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1320 -30 0 1 {name=l124 sig_type=std_logic lab=VSWH}
-C {lab_pin.sym} 1280 0 0 0 {name=l125 sig_type=std_logic lab=OBN}
-C {lab_pin.sym} 1320 30 0 1 {name=l126 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 1320 0 0 1 {name=l127 sig_type=std_logic lab=VSWH}
-T {strong pull-up: rising edge leads} 1360 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 100 0 0 {name=MON2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 70 0 1 {name=l128 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 1280 100 0 0 {name=l129 sig_type=std_logic lab=OBN}
-C {lab_pin.sym} 1320 130 0 1 {name=l130 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 1320 100 0 1 {name=l131 sig_type=std_logic lab=AVSS}
-T {weak pull-down: falling edge lags (crossing high)} 1360 90 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=MLP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 370 0 1 {name=l132 sig_type=std_logic lab=CP1}
-C {lab_pin.sym} 1580 400 0 0 {name=l133 sig_type=std_logic lab=SP}
-C {lab_pin.sym} 1620 430 0 1 {name=l134 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 1620 400 0 1 {name=l135 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 400 0 0 {name=MLP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 370 0 1 {name=l136 sig_type=std_logic lab=CP2}
-C {lab_pin.sym} 1780 400 0 0 {name=l137 sig_type=std_logic lab=SPB}
-C {lab_pin.sym} 1820 430 0 1 {name=l138 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 1820 400 0 1 {name=l139 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 300 0 0 {name=MKP1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 1 {name=l140 sig_type=std_logic lab=OBP}
-C {lab_pin.sym} 1580 300 0 0 {name=l141 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 1620 330 0 1 {name=l142 sig_type=std_logic lab=CP1}
-C {lab_pin.sym} 1620 300 0 1 {name=l143 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 300 0 0 {name=MKP2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1820 270 0 1 {name=l144 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 1780 300 0 0 {name=l145 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 1820 330 0 1 {name=l146 sig_type=std_logic lab=CP2}
-C {lab_pin.sym} 1820 300 0 1 {name=l147 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 200 0 0 {name=MXP1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 170 0 1 {name=l148 sig_type=std_logic lab=VSWH}
-C {lab_pin.sym} 1580 200 0 0 {name=l149 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 1620 230 0 1 {name=l150 sig_type=std_logic lab=OBP}
-C {lab_pin.sym} 1620 200 0 1 {name=l151 sig_type=std_logic lab=VSWH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 200 0 0 {name=MXP2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 170 0 1 {name=l152 sig_type=std_logic lab=VSWH}
-C {lab_pin.sym} 1780 200 0 0 {name=l153 sig_type=std_logic lab=OBP}
-C {lab_pin.sym} 1820 230 0 1 {name=l154 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 1820 200 0 1 {name=l155 sig_type=std_logic lab=VSWH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 0 0 0 {name=MOP1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1720 -30 0 1 {name=l156 sig_type=std_logic lab=VSWH}
-C {lab_pin.sym} 1680 0 0 0 {name=l157 sig_type=std_logic lab=OBP}
-C {lab_pin.sym} 1720 30 0 1 {name=l158 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 1720 0 0 1 {name=l159 sig_type=std_logic lab=VSWH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 100 0 0 {name=MOP2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1720 70 0 1 {name=l160 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 1680 100 0 0 {name=l161 sig_type=std_logic lab=OBP}
-C {lab_pin.sym} 1720 130 0 1 {name=l162 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 1720 100 0 1 {name=l163 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 400 0 0 {name=MLA1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 370 0 1 {name=l164 sig_type=std_logic lab=CA1}
-C {lab_pin.sym} 1980 400 0 0 {name=l165 sig_type=std_logic lab=TA}
-C {lab_pin.sym} 2020 430 0 1 {name=l166 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 2020 400 0 1 {name=l167 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 400 0 0 {name=MLA2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 370 0 1 {name=l168 sig_type=std_logic lab=CA2}
-C {lab_pin.sym} 2180 400 0 0 {name=l169 sig_type=std_logic lab=TAB}
-C {lab_pin.sym} 2220 430 0 1 {name=l170 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 2220 400 0 1 {name=l171 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 300 0 0 {name=MKA1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 270 0 1 {name=l172 sig_type=std_logic lab=OBA}
-C {lab_pin.sym} 1980 300 0 0 {name=l173 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 2020 330 0 1 {name=l174 sig_type=std_logic lab=CA1}
-C {lab_pin.sym} 2020 300 0 1 {name=l175 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 300 0 0 {name=MKA2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 270 0 1 {name=l176 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 2180 300 0 0 {name=l177 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 2220 330 0 1 {name=l178 sig_type=std_logic lab=CA2}
-C {lab_pin.sym} 2220 300 0 1 {name=l179 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2000 200 0 0 {name=MXA1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 170 0 1 {name=l180 sig_type=std_logic lab=VSWH}
-C {lab_pin.sym} 1980 200 0 0 {name=l181 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 2020 230 0 1 {name=l182 sig_type=std_logic lab=OBA}
-C {lab_pin.sym} 2020 200 0 1 {name=l183 sig_type=std_logic lab=VSWH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 200 0 0 {name=MXA2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 170 0 1 {name=l184 sig_type=std_logic lab=VSWH}
-C {lab_pin.sym} 2180 200 0 0 {name=l185 sig_type=std_logic lab=OBA}
-C {lab_pin.sym} 2220 230 0 1 {name=l186 sig_type=std_logic lab=OA}
-C {lab_pin.sym} 2220 200 0 1 {name=l187 sig_type=std_logic lab=VSWH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MOA1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 1 {name=l188 sig_type=std_logic lab=VSWH}
-C {lab_pin.sym} 2080 0 0 0 {name=l189 sig_type=std_logic lab=OBA}
-C {lab_pin.sym} 2120 30 0 1 {name=l190 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 2120 0 0 1 {name=l191 sig_type=std_logic lab=VSWH}
-T {test switch driver: symmetric} 2160 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 100 0 0 {name=MOA2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 70 0 1 {name=l192 sig_type=std_logic lab=GA}
-C {lab_pin.sym} 2080 100 0 0 {name=l193 sig_type=std_logic lab=OBA}
-C {lab_pin.sym} 2120 130 0 1 {name=l194 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 2120 100 0 1 {name=l195 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MLB1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 370 0 1 {name=l196 sig_type=std_logic lab=CB1}
-C {lab_pin.sym} 2380 400 0 0 {name=l197 sig_type=std_logic lab=TB}
-C {lab_pin.sym} 2420 430 0 1 {name=l198 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 2420 400 0 1 {name=l199 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 400 0 0 {name=MLB2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 370 0 1 {name=l200 sig_type=std_logic lab=CB2}
-C {lab_pin.sym} 2580 400 0 0 {name=l201 sig_type=std_logic lab=TBB}
-C {lab_pin.sym} 2620 430 0 1 {name=l202 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 2620 400 0 1 {name=l203 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 300 0 0 {name=MKB1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 270 0 1 {name=l204 sig_type=std_logic lab=OBB}
-C {lab_pin.sym} 2380 300 0 0 {name=l205 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 2420 330 0 1 {name=l206 sig_type=std_logic lab=CB1}
-C {lab_pin.sym} 2420 300 0 1 {name=l207 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 300 0 0 {name=MKB2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 270 0 1 {name=l208 sig_type=std_logic lab=OB}
-C {lab_pin.sym} 2580 300 0 0 {name=l209 sig_type=std_logic lab=DVDD}
-C {lab_pin.sym} 2620 330 0 1 {name=l210 sig_type=std_logic lab=CB2}
-C {lab_pin.sym} 2620 300 0 1 {name=l211 sig_type=std_logic lab=AVSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2400 200 0 0 {name=MXB1 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 170 0 1 {name=l212 sig_type=std_logic lab=VSWH}
-C {lab_pin.sym} 2380 200 0 0 {name=l213 sig_type=std_logic lab=OB}
-C {lab_pin.sym} 2420 230 0 1 {name=l214 sig_type=std_logic lab=OBB}
-C {lab_pin.sym} 2420 200 0 1 {name=l215 sig_type=std_logic lab=VSWH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 200 0 0 {name=MXB2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 170 0 1 {name=l216 sig_type=std_logic lab=VSWH}
-C {lab_pin.sym} 2580 200 0 0 {name=l217 sig_type=std_logic lab=OBB}
-C {lab_pin.sym} 2620 230 0 1 {name=l218 sig_type=std_logic lab=OB}
-C {lab_pin.sym} 2620 200 0 1 {name=l219 sig_type=std_logic lab=VSWH}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 0 0 0 {name=MOB1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2520 -30 0 1 {name=l220 sig_type=std_logic lab=VSWH}
-C {lab_pin.sym} 2480 0 0 0 {name=l221 sig_type=std_logic lab=OBB}
-C {lab_pin.sym} 2520 30 0 1 {name=l222 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 2520 0 0 1 {name=l223 sig_type=std_logic lab=VSWH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 100 0 0 {name=MOB2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2520 70 0 1 {name=l224 sig_type=std_logic lab=GB}
-C {lab_pin.sym} 2480 100 0 0 {name=l225 sig_type=std_logic lab=OBB}
-C {lab_pin.sym} 2520 130 0 1 {name=l226 sig_type=std_logic lab=AVSS}
-C {lab_pin.sym} 2520 100 0 1 {name=l227 sig_type=std_logic lab=AVSS}
+T {sw_drv: switch driver of one ladder leg (blom-ladder). Ports: AVDD AVSS DVDD VSWH D TA TB GP GN GA GB.} -700 -560 0 0 0.2 0.2 {}
+T {Logic: GN = D & !TA & !TB, GP = !D & !TA & !TB, GA = TA, GB = TB. Static current 0 (leakage only).} -700 -535 0 0 0.2 0.2 {}
+T {Two latches on AVDD (N for GN, P for GP), set from DVDD through hv NMOS; the output stages alone sit on VSWH.} -700 -510 0 0 0.2 0.2 {}
+T {Make-before-break by interlock: a latch is reset only by the other latch's first buffer node (NA resets P, PA resets N),} -700 -485 0 0 0.2 0.2 {}
+T {so a gate falls only after the other gate of the pair has started to rise; the rising gate is at VSWH before the falling one leaves it.} -700 -460 0 0 0.2 0.2 {}
+T {Size parameter W (um) = the width of the leg's switches: the output stages scale with W + 18 so every leg's gates move alike} -700 -435 0 0 0.2 0.2 {}
+T {(instances: W = 64, 32, 16, 8, 4, 2, 1, 0.5 for bits 7..0 and 0.5 for the terminating leg; default 64).} -700 -410 0 0 0.2 0.2 {}
+C {iopin.sym} -700 -360 0 0 {name=p1 lab=AVDD}
+C {iopin.sym} -700 -340 0 0 {name=p2 lab=AVSS}
+C {iopin.sym} -700 -320 0 0 {name=p3 lab=DVDD}
+C {iopin.sym} -700 -300 0 0 {name=p4 lab=VSWH}
+C {iopin.sym} -700 -280 0 0 {name=p5 lab=D}
+C {iopin.sym} -700 -260 0 0 {name=p6 lab=TA}
+C {iopin.sym} -700 -240 0 0 {name=p7 lab=TB}
+C {iopin.sym} -700 -220 0 0 {name=p8 lab=GP}
+C {iopin.sym} -700 -200 0 0 {name=p9 lab=GN}
+C {iopin.sym} -700 -180 0 0 {name=p10 lab=GA}
+C {iopin.sym} -700 -160 0 0 {name=p11 lab=GB}
+C {code_shown.sym} -700 -100 0 0 {name=PARAM only_toplevel=false value=".param W=64"}
+T {W: the width of the leg's switches (um);} -560 -95 0 0 0.15 0.15 {}
+T {each instance passes its own.} -560 -80 0 0 0.15 0.15 {}
+T {DVDD input buffer (lv). D2 sets latch N (D up), DB sets latch P (D down).} -420 -230 0 0 0.15 0.15 {}
+T {MI1P 1.35u against MI1N 1u: DB rises as late after D falls as D2 rises} -420 -210 0 0 0.15 0.15 {}
+T {after D rises (two stages), so D up and D down reach the latches together} -420 -195 0 0 0.15 0.15 {}
+T {(within 7 ps at typ, slow and fast).} -420 -180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -120 0 0 {name=MI1P l=0.13u w=1.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -150 0 1 {name=l1 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} -280 -120 0 1 {name=l2 sig_type=std_logic lab=DVDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -20 0 0 {name=MI1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 10 0 1 {name=l3 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} -280 -20 0 1 {name=l4 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} -400 -70 0 0 {name=l5 sig_type=std_logic lab=D}
+N -400 -70 -320 -70 {}
+N -320 -120 -320 -70 {}
+N -320 -70 -320 -20 {}
+N -280 -90 -280 -70 {}
+N -280 -70 -280 -50 {}
+N -280 -70 -230 -70 {}
+N -230 -70 -180 -70 {}
+C {lab_pin.sym} -230 -70 0 1 {name=l6 sig_type=std_logic lab=DB}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 -120 0 0 {name=MI2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -140 -150 0 1 {name=l7 sig_type=std_logic lab=DVDD}
+C {lab_pin.sym} -140 -120 0 1 {name=l8 sig_type=std_logic lab=DVDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 -20 0 0 {name=MI2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -140 10 0 1 {name=l9 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} -140 -20 0 1 {name=l10 sig_type=std_logic lab=AVSS}
+N -180 -120 -180 -70 {}
+N -180 -70 -180 -20 {}
+N -140 -90 -140 -70 {}
+N -140 -70 -140 -50 {}
+N -140 -70 -60 -70 {}
+C {lab_pin.sym} -60 -70 0 1 {name=l11 sig_type=std_logic lab=D2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -140 0 0 {name=MN8 l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -170 0 1 {name=l12 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 420 -140 0 1 {name=l13 sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -140 0 1 {name=MN7 l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 -170 0 0 {name=l14 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 540 -140 0 0 {name=l15 sig_type=std_logic lab=AVDD}
+N 380 -140 360 -140 {}
+N 360 -140 360 -95 {}
+N 360 -95 540 -95 {}
+N 580 -140 600 -140 {}
+N 600 -140 600 -80 {}
+N 600 -80 420 -80 {}
+N 420 -110 420 -80 {}
+N 420 -80 420 -60 {}
+N 420 -60 420 -30 {}
+N 420 -60 320 -60 {}
+N 320 -60 220 -60 {}
+N 320 -60 320 -30 {}
+N 220 -60 220 -30 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=MN4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 30 0 1 {name=l16 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 420 0 0 1 {name=l17 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 380 0 0 0 {name=l18 sig_type=std_logic lab=PA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MN5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 30 0 1 {name=l19 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 320 0 0 1 {name=l20 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 280 0 0 0 {name=l21 sig_type=std_logic lab=AH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MN6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 30 0 1 {name=l22 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 220 0 0 1 {name=l23 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 180 0 0 0 {name=l24 sig_type=std_logic lab=BH}
+C {lab_pin.sym} 420 -60 0 1 {name=l25 sig_type=std_logic lab=NY}
+N 540 -110 540 -95 {}
+N 540 -95 540 -70 {}
+N 540 -70 540 -30 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 0 0 1 {name=MN1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 0 0 0 {name=l26 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 580 0 0 1 {name=l27 sig_type=std_logic lab=D2}
+N 540 30 540 60 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 90 0 1 {name=MN2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 90 0 0 {name=l28 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 580 90 0 1 {name=l29 sig_type=std_logic lab=AL}
+N 540 120 540 150 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 180 0 1 {name=MN3 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 210 0 0 {name=l30 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 540 180 0 0 {name=l31 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 580 180 0 1 {name=l32 sig_type=std_logic lab=BL}
+N 540 -70 640 -70 {}
+N 640 -70 700 -70 {}
+C {lab_pin.sym} 640 -70 0 1 {name=l33 sig_type=std_logic lab=NX}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 -120 0 0 {name=MNA1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -150 0 1 {name=l34 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 740 -120 0 1 {name=l35 sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 -20 0 0 {name=MNA2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 10 0 1 {name=l36 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 740 -20 0 1 {name=l37 sig_type=std_logic lab=AVSS}
+N 700 -120 700 -70 {}
+N 700 -70 700 -20 {}
+N 740 -90 740 -70 {}
+N 740 -70 740 -50 {}
+N 740 -70 790 -70 {}
+N 790 -70 840 -70 {}
+C {lab_pin.sym} 790 -70 0 1 {name=l38 sig_type=std_logic lab=NA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 860 -120 0 0 {name=MNB1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 -150 0 1 {name=l39 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 880 -120 0 1 {name=l40 sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 860 -20 0 0 {name=MNB2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 10 0 1 {name=l41 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 880 -20 0 1 {name=l42 sig_type=std_logic lab=AVSS}
+N 840 -120 840 -70 {}
+N 840 -70 840 -20 {}
+N 880 -90 880 -70 {}
+N 880 -70 880 -50 {}
+N 880 -70 930 -70 {}
+N 930 -70 980 -70 {}
+C {lab_pin.sym} 930 -70 0 1 {name=l43 sig_type=std_logic lab=NB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -120 0 0 {name=MON1 l=0.45u w='(W+18)/8*1u' ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -150 0 1 {name=l44 sig_type=std_logic lab=VSWH}
+C {lab_pin.sym} 1020 -120 0 1 {name=l45 sig_type=std_logic lab=VSWH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -20 0 0 {name=MON2 l=0.45u w='(W+18)/32*1u' ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 10 0 1 {name=l46 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 1020 -20 0 1 {name=l47 sig_type=std_logic lab=AVSS}
+N 980 -120 980 -70 {}
+N 980 -70 980 -20 {}
+N 1020 -90 1020 -70 {}
+N 1020 -70 1020 -50 {}
+N 1020 -70 1120 -70 {}
+C {lab_pin.sym} 1120 -70 0 1 {name=l48 sig_type=std_logic lab=GN}
+T {latch N: NX low = GN on} 200 -230 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 360 0 0 {name=MP8 l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 330 0 1 {name=l49 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 420 360 0 1 {name=l50 sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 360 0 1 {name=MP7 l=1.5u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 330 0 0 {name=l51 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 540 360 0 0 {name=l52 sig_type=std_logic lab=AVDD}
+N 380 360 360 360 {}
+N 360 360 360 405 {}
+N 360 405 540 405 {}
+N 580 360 600 360 {}
+N 600 360 600 420 {}
+N 600 420 420 420 {}
+N 420 390 420 420 {}
+N 420 420 420 440 {}
+N 420 440 420 470 {}
+N 420 440 320 440 {}
+N 320 440 220 440 {}
+N 320 440 320 470 {}
+N 220 440 220 470 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 500 0 0 {name=MP4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 530 0 1 {name=l53 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 420 500 0 1 {name=l54 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 380 500 0 0 {name=l55 sig_type=std_logic lab=NA}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 500 0 0 {name=MP5 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 530 0 1 {name=l56 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 320 500 0 1 {name=l57 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 280 500 0 0 {name=l58 sig_type=std_logic lab=AH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 500 0 0 {name=MP6 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 530 0 1 {name=l59 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 220 500 0 1 {name=l60 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 180 500 0 0 {name=l61 sig_type=std_logic lab=BH}
+C {lab_pin.sym} 420 440 0 1 {name=l62 sig_type=std_logic lab=PY}
+N 540 390 540 405 {}
+N 540 405 540 430 {}
+N 540 430 540 470 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 500 0 1 {name=MP1 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 500 0 0 {name=l63 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 580 500 0 1 {name=l64 sig_type=std_logic lab=DB}
+N 540 530 540 560 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 590 0 1 {name=MP2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 590 0 0 {name=l65 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 580 590 0 1 {name=l66 sig_type=std_logic lab=AL}
+N 540 620 540 650 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 680 0 1 {name=MP3 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 710 0 0 {name=l67 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 540 680 0 0 {name=l68 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 580 680 0 1 {name=l69 sig_type=std_logic lab=BL}
+N 540 430 640 430 {}
+N 640 430 700 430 {}
+C {lab_pin.sym} 640 430 0 1 {name=l70 sig_type=std_logic lab=PX}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 380 0 0 {name=MPA1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 350 0 1 {name=l71 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 740 380 0 1 {name=l72 sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 480 0 0 {name=MPA2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 510 0 1 {name=l73 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 740 480 0 1 {name=l74 sig_type=std_logic lab=AVSS}
+N 700 380 700 430 {}
+N 700 430 700 480 {}
+N 740 410 740 430 {}
+N 740 430 740 450 {}
+N 740 430 790 430 {}
+N 790 430 840 430 {}
+C {lab_pin.sym} 790 430 0 1 {name=l75 sig_type=std_logic lab=PA}
+C {sg13g2_pr/sg13_hv_pmos.sym} 860 380 0 0 {name=MPB1 l=0.45u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 880 350 0 1 {name=l76 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 880 380 0 1 {name=l77 sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 860 480 0 0 {name=MPB2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 510 0 1 {name=l78 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 880 480 0 1 {name=l79 sig_type=std_logic lab=AVSS}
+N 840 380 840 430 {}
+N 840 430 840 480 {}
+N 880 410 880 430 {}
+N 880 430 880 450 {}
+N 880 430 930 430 {}
+N 930 430 980 430 {}
+C {lab_pin.sym} 930 430 0 1 {name=l80 sig_type=std_logic lab=PB}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 380 0 0 {name=MOP1 l=0.45u w='(W+18)/8*1u' ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 350 0 1 {name=l81 sig_type=std_logic lab=VSWH}
+C {lab_pin.sym} 1020 380 0 1 {name=l82 sig_type=std_logic lab=VSWH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 480 0 0 {name=MOP2 l=0.45u w='(W+18)/32*1u' ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 510 0 1 {name=l83 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 1020 480 0 1 {name=l84 sig_type=std_logic lab=AVSS}
+N 980 380 980 430 {}
+N 980 430 980 480 {}
+N 1020 410 1020 430 {}
+N 1020 430 1020 450 {}
+N 1020 430 1120 430 {}
+C {lab_pin.sym} 1120 430 0 1 {name=l85 sig_type=std_logic lab=GP}
+T {latch P: PX low = GP on} 200 270 0 0 0.18 0.18 {}
+T {MN4 1u (interlock, gate PA): resets N once GP has started up;} 20 60 0 0 0.15 0.15 {}
+T {MN5, MN6 0.5u: TA or TB resets N.} 20 75 0 0 0.15 0.15 {}
+T {MN1 4u (set, gate at DVDD level) beats MN7 0.3u/1.5u six times over at slow} 640 40 0 0 0.15 0.15 {}
+T {(1.08 V, ss, -40 C). MN2, MN3 3u, gates at AVDD level: open unless TA or TB.} 640 55 0 0 0.15 0.15 {}
+T {MN7, MN8 0.3u/1.5u: a weak cross pair; MN7 paces NX's rise, so GN falls late.} 640 70 0 0 0.15 0.15 {}
+T {MNA1/MNA2 2u/1u: a light load on NX. MNB1/MNB2 8u/4u: strong, so its delay} 640 85 0 0 0.15 0.15 {}
+T {hardly changes with the output stage it drives.} 640 100 0 0 0.15 0.15 {}
+T {MON1 (W+18)/8 um, MON2 (W+18)/32 um: drive in proportion to the leg's switches} 640 125 0 0 0.15 0.15 {}
+T {(W) and its gate line (about 5 um of switch); the single-finger legs' larger} 640 140 0 0 0.15 0.15 {}
+T {common-node charge wants their edges slightly early, hence 18 (glitch bench).} 640 155 0 0 0.15 0.15 {}
+T {MSB leg at typ: GN rises (10-90 %) in 0.19 ns and falls in 0.15 ns; the interlock, not a weak} 640 170 0 0 0.15 0.15 {}
+T {pull-down, sets the crossing: the rising gate is at VSWH about 1.3 ns before the falling one leaves it.} 640 185 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 960 0 0 {name=MTA4 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 930 0 1 {name=l86 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 420 960 0 1 {name=l87 sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 960 0 1 {name=MTA3 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 930 0 0 {name=l88 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 540 960 0 0 {name=l89 sig_type=std_logic lab=AVDD}
+N 380 960 360 960 {}
+N 360 960 360 1010 {}
+N 360 1010 540 1010 {}
+N 580 960 600 960 {}
+N 600 960 600 1020 {}
+N 600 1020 420 1020 {}
+N 420 990 420 1020 {}
+N 420 1020 420 1040 {}
+N 420 1040 420 1070 {}
+N 420 1040 360 1040 {}
+C {lab_pin.sym} 360 1040 0 0 {name=l90 sig_type=std_logic lab=AH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1100 0 0 {name=MTA2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1130 0 1 {name=l91 sig_type=std_logic lab=TA}
+C {lab_pin.sym} 420 1100 0 1 {name=l92 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 380 1100 0 0 {name=l93 sig_type=std_logic lab=DVDD}
+N 540 990 540 1010 {}
+N 540 1010 540 1040 {}
+N 540 1040 540 1070 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 1100 0 1 {name=MTA1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1130 0 0 {name=l94 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 540 1100 0 0 {name=l95 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 580 1100 0 1 {name=l96 sig_type=std_logic lab=TA}
+N 540 1040 650 1040 {}
+N 650 1040 700 1040 {}
+C {lab_pin.sym} 650 1040 0 1 {name=l97 sig_type=std_logic lab=AL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 990 0 0 {name=MOTA1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 960 0 1 {name=l98 sig_type=std_logic lab=VSWH}
+C {lab_pin.sym} 740 990 0 1 {name=l99 sig_type=std_logic lab=VSWH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1090 0 0 {name=MOTA2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1120 0 1 {name=l100 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 740 1090 0 1 {name=l101 sig_type=std_logic lab=AVSS}
+N 700 990 700 1040 {}
+N 700 1040 700 1090 {}
+N 740 1020 740 1040 {}
+N 740 1040 740 1060 {}
+N 740 1040 840 1040 {}
+C {lab_pin.sym} 840 1040 0 1 {name=l102 sig_type=std_logic lab=GA}
+T {test latch A: AL low, AH high = TA; GA = TA} 200 860 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1360 0 0 {name=MTB4 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1330 0 1 {name=l103 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 420 1360 0 1 {name=l104 sig_type=std_logic lab=AVDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 1360 0 1 {name=MTB3 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 1330 0 0 {name=l105 sig_type=std_logic lab=AVDD}
+C {lab_pin.sym} 540 1360 0 0 {name=l106 sig_type=std_logic lab=AVDD}
+N 380 1360 360 1360 {}
+N 360 1360 360 1410 {}
+N 360 1410 540 1410 {}
+N 580 1360 600 1360 {}
+N 600 1360 600 1420 {}
+N 600 1420 420 1420 {}
+N 420 1390 420 1420 {}
+N 420 1420 420 1440 {}
+N 420 1440 420 1470 {}
+N 420 1440 360 1440 {}
+C {lab_pin.sym} 360 1440 0 0 {name=l107 sig_type=std_logic lab=BH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1500 0 0 {name=MTB2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1530 0 1 {name=l108 sig_type=std_logic lab=TB}
+C {lab_pin.sym} 420 1500 0 1 {name=l109 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 380 1500 0 0 {name=l110 sig_type=std_logic lab=DVDD}
+N 540 1390 540 1410 {}
+N 540 1410 540 1440 {}
+N 540 1440 540 1470 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 1500 0 1 {name=MTB1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1530 0 0 {name=l111 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 540 1500 0 0 {name=l112 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 580 1500 0 1 {name=l113 sig_type=std_logic lab=TB}
+N 540 1440 650 1440 {}
+N 650 1440 700 1440 {}
+C {lab_pin.sym} 650 1440 0 1 {name=l114 sig_type=std_logic lab=BL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1390 0 0 {name=MOTB1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1360 0 1 {name=l115 sig_type=std_logic lab=VSWH}
+C {lab_pin.sym} 740 1390 0 1 {name=l116 sig_type=std_logic lab=VSWH}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 1490 0 0 {name=MOTB2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1520 0 1 {name=l117 sig_type=std_logic lab=AVSS}
+C {lab_pin.sym} 740 1490 0 1 {name=l118 sig_type=std_logic lab=AVSS}
+N 700 1390 700 1440 {}
+N 700 1440 700 1490 {}
+N 740 1420 740 1440 {}
+N 740 1440 740 1460 {}
+N 740 1440 840 1440 {}
+C {lab_pin.sym} 840 1440 0 1 {name=l119 sig_type=std_logic lab=GB}
+T {test latch B: BL low, BH high = TB; GB = TB} 200 1260 0 0 0.18 0.18 {}
+T {MTA1 1u pulls AL when TA is high; MTA2 1u, gate at DVDD,} 620 1130 0 0 0.15 0.15 {}
+T {source at TA, pulls AH when TA is low (no inverter needed).} 620 1145 0 0 0.15 0.15 {}
+T {MTA3, MTA4 0.3u/1u: weak, the pull-downs win at slow.} 620 1160 0 0 0.15 0.15 {}
+T {GA, GB: 2u/1u; the self-test slots are slow.} 620 1175 0 0 0.15 0.15 {}
