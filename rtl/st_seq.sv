@@ -1,29 +1,10 @@
-// st_seq: blom-ladder self-test sequencer (synthesisable SystemVerilog).
-//
-// Ports (docs/interfaces.md): CLK RSTN START CMP -> TA[7:0] TB[7:0] TT THS STB FLAG[7:0] DONE.
-// Clock 10 MHz (100 ns). RSTN is an asynchronous, active-low reset.
-//
-// On START's rising edge (START comes from the tester: two-flop synchroniser, then an edge
-// detector) the flags and DONE clear and, for k = 7 down to 0:
-//   configuration  TB[k] = 1 (bit under test), TA[j] = 1 for j < k and TT = 1 (lower bits and
-//                  the terminating unit), TA = TB = 0 for bits above k (steered by D);
-//   first slot     SLOT1(k) cycles with THS = 1 while the comparator's mirror settles; it grows
-//                  as the bit's current falls (the PMOS mirror is slow at 1 uA);
-//   strobe         STB = 1 for one cycle; CMP is sampled at the clock edge that ends it;
-//   second slot    SLOT2 cycles, THS = 0 (only the threshold's sign moves);
-//   strobe         STB = 1 for one cycle; CMP sampled at its closing edge.
-// FLAG[k] latches 1 if either compare returned CMP = 1 (out of the +-1.5 LSB window).
-// After bit 0: TA, TB, TT, THS = 0, DONE = 1 until the next START or reset; flags hold too.
-// A START edge during a run restarts it.
-//
-// Cycle budget: 2 (synchroniser and edge detector) + sum_k (SLOT1(k) + 1 + SLOT2 + 1)
-//   = 2 + 154 + 8 * 5 = 196 rising CLK edges from the edge that first samples START high to
-//   the edge that raises DONE (limit 240; specification 256).
-// All outputs come straight from flip-flops (no glitches into the switch drivers).
-// Timescale: 1 ns unit, 1 ps precision. Under ngspice's d_cosim (ivlng) the Verilog time advances
-// in ticks of the precision, so a 1 ns precision would put every output edge on a 1 ns grid
-// (up to ~1 ns late); 1 ps keeps the wrapper's explicit delays.
+// st_seq: the self-test sequencer of blom-ladder. After a START edge it tests bits 7 down to 0:
+// bit k goes to the comparator's TB side, its lower bits and the terminating unit to the TA
+// side, and the comparator is strobed once with each threshold sign. FLAG[k] latches if either
+// compare finds the difference outside the +-1.5 LSB window; DONE rises after bit 0.
 
+// 1 ps precision: under ngspice's d_cosim (ivlng) Verilog time advances in ticks of the
+// precision, so a 1 ns precision would move every output edge onto a 1 ns grid.
 `timescale 1ns / 1ps
 
 module st_seq (
@@ -40,7 +21,8 @@ module st_seq (
     output logic       DONE
 );
 
-    // Second slot: only the threshold current changes side.
+    // Second slot: only the threshold current changes side. The first slot of bit k, the strobe,
+    // the second slot and its strobe take slot1(k) + 1 + SLOT2 + 1 cycles.
     localparam logic [5:0] SLOT2 = 6'd3;
 
     // First slot of bit k, in clock cycles from the configuration edge to STB's rising edge.
@@ -77,11 +59,15 @@ module st_seq (
     state_t     state;
     logic [2:0] bitk;
     logic [5:0] cnt;
-    logic [2:0] start_sync;   // [0], [1]: synchroniser; [2]: previous value for the edge
+    logic [2:0] start_sync;   // START is asynchronous (from the tester): [0], [1] synchronise
+                              // it, [2] holds the previous value for the edge
     logic       start_edge;
 
     assign start_edge = start_sync[1] & ~start_sync[2];
 
+    // Every output is a flip-flop (no glitches into the switch drivers); RSTN is an asynchronous,
+    // active-low reset. A START edge during a run restarts it; flags and DONE hold until the
+    // next START or reset.
     always_ff @(posedge CLK or negedge RSTN) begin
         if (!RSTN) begin
             start_sync <= 3'b000;

@@ -10,9 +10,13 @@
 // inputs while STB is high, a clean part raises no flag, all 16 single-branch faults
 // (8 bits x +-3 LSB) give exactly the expected flag set, window edges, cycle count <= 240,
 // flags hold until the next START, START held high runs once, reset clears (idle and mid-run).
+// Unknown outputs: every output bit (TA, TB, TT, THS, STB, FLAG, DONE: 28 bits) is counted if it
+// is X or Z 1 ns after RSTN falls (before any clock edge: the reset is asynchronous), at the end
+// of a reset held over clock edges, and 1 ns after RSTN rises; at power-up (RSTN falls at 5 ns,
+// before the first clock edge), after a finished run and in the middle of a run.
 // Cycle count: rising CLK edges after the one that first samples START high, up to and
 // including the one at which DONE rises.
-// Last lines: "failures = N" and "cycles = N".
+// Last lines: "failures = N", "reset_unknowns = N" and "cycles = N".
 
 `timescale 1ns / 1ps
 
@@ -22,7 +26,7 @@ module st_seq_tb;
     localparam real THRESH   = 1.5;     // LSB
     localparam int  MAX_CYC  = 240;
 
-    logic       CLK = 1'b0, RSTN = 1'b0, START = 1'b0, CMP = 1'b0;
+    logic       CLK = 1'b0, RSTN = 1'b1, START = 1'b0, CMP = 1'b0;
     wire  [7:0] TA, TB, FLAG;
     wire        TT, THS, STB, DONE;
 
@@ -40,6 +44,19 @@ module st_seq_tb;
             failures++;
             $display("FAIL at %0t: %s", $realtime, what);
         end
+    endtask
+
+    // Output bits that are X or Z, added to reset_unknowns (called only where reset has acted).
+    int reset_unknowns = 0;
+
+    task automatic count_unknowns(input string when);
+        logic [27:0] outs;
+        int n;
+        outs = {TA, TB, TT, THS, STB, FLAG, DONE};
+        n = 0;
+        for (int i = 0; i < 28; i++) if (outs[i] !== 1'b0 && outs[i] !== 1'b1) n++;
+        if (n > 0) $display("FAIL at %0t: %0d output bits X or Z %s (%b)", $realtime, n, when, outs);
+        reset_unknowns += n;
     endtask
 
     // ---------------- behavioural DAC ----------------
@@ -191,7 +208,11 @@ module st_seq_tb;
     initial begin
         $timeformat(-9, 0, " ns", 0);
         clear_errors();
-        #230 RSTN = 1'b1;
+        #5 RSTN = 1'b0;                    // power-up reset, before the first clock edge
+        #1 count_unknowns("1 ns after the power-up reset, no clock edge yet");
+        #223 count_unknowns("at the end of the power-up reset");
+        #1 RSTN = 1'b1;
+        #1 count_unknowns("1 ns after the power-up reset's release");
         repeat (3) @(posedge CLK);
         check(FLAG === 8'h00 && DONE === 1'b0 && STB === 1'b0 && TT === 1'b0, "state after reset");
         repeat (10) @(posedge CLK);
@@ -270,10 +291,13 @@ module st_seq_tb;
         // 6. Reset clears: after a run with flags, and in the middle of a run.
         #13 RSTN = 1'b0;                   // asynchronous, away from the edge
         #1;
+        count_unknowns("1 ns after a reset after a run");
         check(FLAG === 8'h00 && DONE === 1'b0, $sformatf("reset: FLAG = %b DONE = %b", FLAG, DONE));
         check(TA === 8'h00 && TB === 8'h00 && TT === 1'b0 && THS === 1'b0 && STB === 1'b0,
               "reset: outputs not 0");
-        #250 RSTN = 1'b1;
+        #248 count_unknowns("at the end of a reset after a run");
+        #1 RSTN = 1'b1;
+        #1 count_unknowns("1 ns after the release of a reset after a run");
         err[2] = 3.0;
         fork
             run_seq(cyc);
@@ -281,9 +305,12 @@ module st_seq_tb;
                 repeat (60) @(posedge CLK);
                 #20 RSTN = 1'b0;
                 #1;
+                count_unknowns("1 ns after a reset in mid-run");
                 check(FLAG === 8'h00 && DONE === 1'b0 && TA === 8'h00 && TB === 8'h00 &&
                       TT === 1'b0 && STB === 1'b0, "reset in mid-run did not clear");
-                #300 RSTN = 1'b1;
+                #298 count_unknowns("at the end of a reset in mid-run");
+                #1 RSTN = 1'b1;
+                #1 count_unknowns("1 ns after the release of a reset in mid-run");
                 repeat (300) @(posedge CLK);
                 check(DONE === 1'b0 && strobes <= 16, "run went on after reset");
             end
@@ -298,6 +325,7 @@ module st_seq_tb;
 
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
+        $display("reset_unknowns = %0d", reset_unknowns);
         $display("cycles = %0d", cyc_clean);
         $finish(0);
     end
@@ -306,6 +334,7 @@ module st_seq_tb;
         #10ms;
         $display("FAIL: bench timeout");
         $display("failures = %0d", failures + 1);
+        $display("reset_unknowns = %0d", reset_unknowns);
         $display("cycles = %0d", cyc_clean);
         $finish(0);
     end
