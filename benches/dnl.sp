@@ -5,9 +5,9 @@ blom-ladder dnl bench: Vp - Vn at all 256 codes, INL and DNL by benches/linearit
 * starts the run; every later code settles from the one before it (F3 in docs/failures.md:
 * an operating point of the macro needs ngspice's gmin stepping, about 4 s a code).
 * linearity.py samples each code 2 ns before the next step. Time steps: at most 10 ns, and
-* trtol=1000, so the step follows Newton's convergence and not the truncation-error
-* estimate at each edge (23 points a code instead of 104); the sampled values agree within
-* 5 uV (0.001 LSB) with a run at the default trtol and a 5 ns step (typ, codes 0..10).
+* (typ and fast) trtol=1000, so the step follows Newton's convergence and not the truncation-
+* error estimate at each edge (23 points a code instead of 104); the sampled values agree
+* within 5 uV (0.001 LSB) with a run at the default trtol and a 5 ns step (typ, codes 0..10).
 * A 20 ns step stopped with 'timestep too small' at an input edge (F3). KLU factors the
 * matrix (with internal nodes, about 5,000) in a thirtieth of Sparse's time; rshunt=1e12 (1 pS
 * from every node to ground, 3 pA at most) keeps KLU's pivots from a node that an off device
@@ -36,8 +36,17 @@ bd3 iD3 0 V = V(g3) * V(DVDD)
 bd2 iD2 0 V = V(g2) * V(DVDD)
 bd1 iD1 0 V = V(g1) * V(DVDD)
 bd0 iD0 0 V = V(g0) * V(DVDD)
+* At the slow corner (AVDD 3.0 V, ss, -40 C; read from vdd) the truncation-error estimate
+* limits the step again (trtol 100): with trtol 1000, 7 of 10 mismatch samples there stopped
+* with 'timestep too small' at an input edge; with trtol 100 or 7 none did, and the figures
+* of the two agree within 0.0003 LSB (F3).
+.csparam vdd_run = {vdd}
 .options method=gear reltol=1e-4 trtol=1000 klu rshunt=1e12
 .control
+if vdd_run < 3.15
+  option trtol=100
+  echo "slow corner: trtol 100"
+end
 save v(OUTP) v(OUTN)
 tran 10n 25.6u
 let vd = v(OUTP) - v(OUTN)

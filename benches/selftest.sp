@@ -92,7 +92,8 @@ vfcase fcase 0 {fault_case}
 * reltol 1e-3 with `set xtrtol=7` (trtol back to 7) took a third fewer time points
 * but stopped with 'timestep too small' at 26.28 us, as TB recovered from its dip at the MSB's
 * configuration (the unfaulted run and fault_case 1 ran through).
-.options method=gear reltol=1e-3
+* KLU with rshunt=1e12 (1 pS from each node to ground): docs/failures.md, F3
+.options method=gear reltol=1e-3 klu rshunt=1e12
 .control
 save v(AVDD) v(DVDD) v(DONE) v(STB) v(THS) v(iTHS) v(iTT) v(CMP) v(xdut.ta) v(xdut.tb) v(fcase)
 + v(FLAG7) v(FLAG6) v(FLAG5) v(FLAG4) v(FLAG3) v(FLAG2) v(FLAG1) v(FLAG0)

@@ -53,6 +53,86 @@ that the step at an edge follows Newton, not the truncation-error estimate (23 p
 instead of 104; the sampled values agree within 5 uV with a run at the default trtol and a
 5 ns step). A run of operating points would take 256 x 4..12 s = 17..50 min a run against
 about 3 min for the transient (2 min 54 s at typ on a loaded machine), so the transient
-is taken. Rset and the loads were moved to one 6 kOhm unit (25 and 3 x 2 instead of 150 and
+is taken. A scratch run of 256 operating points at typical, each from scratch, converged
+at every code (256 of 256, each through dynamic gmin stepping; 1,816 s on a loaded machine).
+The run time was mostly the matrix factorisation: ngspice's Sparse solver spent 32 s of a
+55 s slow-corner run factoring (about 5,000 nodes with the models' inner nodes). KLU does it
+in 0.9 s, but alone it stopped the operating point at a singular matrix (an inner source node
+of an off latch device in sw_drv); with rshunt=1e12 (1 pS from every node to ground) it
+converges. With KLU the dnl run takes about 1.5 min at typical and 2.7 min at slow (both at
+once on a loaded machine: 2 min 46 s), with the same figures to 0.0001 LSB. Rset and the loads were moved to one 6 kOhm unit (25 and 3 x 2 instead of 150 and
 4 resistors): the resistor model is as costly as a transistor. A point that fails fails the
-run: the bench has no fallback.
+run: the bench has no fallback. With the first-cut sw_drv, 2 of 10 mismatch samples at typical
+still stopped with 'timestep too small' 2.3 ns after the MSB's input edge, whatever the step
+(5 or 10 ns) or iteration limit; replacing the two rppd resistors of cas_bias's VSWH regulator
+by ideal ones let a stopped sample run through, as did other small changes, so the stop is a
+numerical accident at a hard edge rather than one device. With the new sw_drv (F6), whose
+latches sit on AVDD and whose edges are interlocked, all ten samples and the nominal run
+complete (dnl_worst_lsb 0.109..0.295, inl_worst_lsb 0.068..0.219; `signoff sim
+signoff/blom_ladder.toml dnl --corner typ`, commit 5b233b0). At the slow corner, though, 7 of 10 samples and
+the nominal run still stopped (at 12.8029 us, and with 0.5 ns input edges at other edges):
+with trtol 1000 the steps across an edge double from 0.1 ns and the driver's nodes at ss,
+-40 C swing within two or three steps (one overshot to -0.31 V), where Newton fails. With the
+default trtol (7) at slow all eleven runs complete (dnl_worst_lsb 0.187..0.335,
+inl_worst_lsb 0.110..0.259; 10 min a run alone), and with trtol 100 too, with the same figures
+within 0.0003 LSB in half the time (about 5 min a run with eight at once). Backward Euler
+(maxord 1) also ran through one stopped sample, in 2.5 times the time; more iterations
+(itl4 100), gmin 1e-10, a 5 ns step and trtol 300 did not. Fix: the bench keeps trtol 1000 at
+typ and fast and takes trtol 100 at slow (read from vdd through .csparam).
+
+F4. ladder_core, drawing: the first drawing of the unit-string ladder put the terminating
+leg's column over the reference string, and its node wire at y = 440 ran through every leg's
+node: the netlist had no N1..N7, every ladder node was AVSS. Found by reading the netlist
+before any simulation. Fix: the terminating column moved right of leg 0.
+
+F5. cas_bias, VSWH: the first cut's VSWH (five 8 uA PMOS into a 10 kOhm stack, 3.75 pF)
+drooped 312 mV at the 127 to 128 step and was still 14 mV low 300 ns later (scratch deck,
+typical). Cause: a high-impedance node against the switch charge. Fix: a replica reference,
+an error amplifier and a PMOS pass device with a 24 uA bleed, and a reservoir (MOS gate and
+MIM capacitors). With the first-cut driver: 8.4..8.75 mV droop, back within 1 mV in 51..62 ns
+(step, three corners). The step drew 1.26 pC, not DR14's 0.65 pC: 0.89 pC of it was the
+drivers' level-shifter latches, which sat on VSWH (F6).
+
+F6. sw_drv, midscale glitch 78..106 pV*s (glitch, three corners) against the 10 pV*s
+stretch row. Cause: the output pull-downs were weak (0.5 um / 2 um) and the same on every
+leg, so the falling gates took 2.5..4 ns and differed by leg (bit 6 was in OUTP while the MSB
+still conducted there; Vp - Vn dipped 28 mV); the D-falling path had one logic stage more than
+D-rising; the latches sat on VSWH. Fix: interlocked latches on AVDD (a gate starts to fall
+only once the other gate of its pair has started to rise), two AVDD buffers, an output stage
+on VSWH sized with the leg (W + 18 um, W passed by the top level), a DVDD input buffer that
+brings both D edges within 7 ps; 44 devices instead of 54. The step now draws about 0.66 pC
+from VSWH and the reservoir went from 177 pF to 129 pF. A first try drove the latch from the D
+pin through a transistor's source; it stalled the D buffer for 5 ns and was dropped. Now
+(glitch, step, three corners, commit 5b233b0): 3.94 (typ), 4.99 (slow), 3.11 pV*s (fast);
+VSWH droop 6.93, 6.86, 6.93 mV, back within 1 mV in 36, 35, 41 ns. The same change ended the
+'timestep too small' stops of the dnl transient: with the first-cut driver 2 of 10 mismatch
+samples at typical stopped 2.3 ns after the MSB's input edge (12.8023 us); with this driver
+all 10 ran through (F3).
+
+F7. st_comp, DR13: the single 1.5 uA sink steered between TA and TB did not close DR13 alone:
+in scratch flip runs on the whole macro (bits 0, 1, 2, 7, three corners) the low trip read
+-0.10..-0.25 LSB off at the 300 ns strobe. Cause: TB's swing of 3 LSB (about 0.33 V at
+typical) pulls about 76 fC through the rhigh load from the slow diode node TA (TB holds about
+0.4 pF; R C about 90 ns). Fix: a TB equaliser, an 8 uA copy of TA tied to TB for 126..184 ns
+after THS falls. A first equaliser pulse ended too early (its switch's gate rose as a slow
+ramp); a delay with two squaring inverters fixed it. A switch in series with the load,
+tried to block the load's current into TA while equalising, made it worse and was dropped.
+Low trips at the second strobe are now -0.049..+0.019 LSB from the static trip.
+
+F8. selftest bench (co-simulation): an `op` before the transient left d_cosim dead ("This
+VVP simulation has already run and can not be reused"; then "mismatched XSPICE/co-simulator
+input counts"). Cause: Icarus runs once in an ngspice process. Fix: one transient only; the
+settled references for the residue are taken inside it, by holding each of the 16 compare
+configurations after DONE (holds of 2.5, 1.5, 1.5, 1.5, 2, 2, 3, 3 us for bits 7..0: 1 us
+left them 4..14 mV from settled). A fit of one exponential to each slot's tail did not work
+(time constants at the search bounds). A digital XSPICE clock with a 50 ns step stopped
+Icarus at slow with a time reversal; the clock is a sine. A B-source fault current that
+fades near 0 V gave no current in fault case 3 (Y0 stayed at 1.038 V where a plain source
+moved it to 0.878 V); plain current sources are used.
+
+F9. st_seq RTL bench: RSTN was 0 from time 0, so Icarus saw no falling edge and the outputs
+were X until the first clock edge at 50 ns; the bench's checks started too late to see it.
+Fix: the reset falls at 5 ns, and the bench counts outputs that are X or Z after reset
+(reset_unknowns, row seq_reset). A scratch copy of st_seq without DONE's reset gave
+reset_unknowns = 3. Also: st_seq's old header gave a 196-cycle budget; the slots of bits 7..5
+were lengthened in the first cut, and the RTL bench and the transistor loop both count 204.
