@@ -10,7 +10,7 @@ C` unless said; "pending" names the work that will bring the answer (signoff/pen
 | DR1 one faulted branch raises every higher flag | RTL bench (seq_rtl): all 16 single-branch faults, whole expected flag set; selftest bench, fault cases 1..3 on the transistors | RTL bench: 0 failures, 0 reset unknowns, 204 cycles; selftest on the transistors: each fault case flags its own bit and every bit above it (case 1: 10000000, case 2: 11111000, case 3: 11111111, flags 7..0) at typ, slow and fast; no flag on the unfaulted part |
 | DR2 bit 0's low trip needs a negative current | st_threshold: the difference added on TB (high) or TA (low) at each bit's own currents, never a negative leg | all 16 trip points print at typ, slow and fast; bit 0's low trip 1.50 (typ), 1.52 (slow), 1.50 LSB (fast) |
 | DR3 TA, TB lower bound | st_comp_blk at slow (ta_min_v, tb_min_v at 128 uA); selftest bench's lowest TA and TB | 1.82 V and 1.58 V at slow (st_comp_blk); selftest: at the strobes the lowest TB is 2.04 (typ), 1.63 (slow; 1.40 in fault case 2), 2.45 V (fast), above 1.2 V; over the sequence TB dips to 8..29 mV for 100..200 ns after bit 7's configuration edge, the 128 uA reaching TB before st_comp's mirror follows (open: signoff/pending DR3_tb_dip) |
-| DR4 comparator settling against slot length | st_threshold at the sequence's own timing (first strobe slot1(k) cycles after configuration); selftest's worst residue | bits 6..0 within 0.011 LSB of the static trip; bit 7 0.044 (typ), 0.064 (slow), 0.048 LSB (fast) above it, at or above the 0.05 LSB share (slot1(7) = 8 cycles); selftest's residue (TA - TB at a strobe against its settled value): first strobes at most 0.054 LSB (bit 7), second strobes 0.07..0.37 (typ), 0.02..0.21 (slow), 0.14..0.48 LSB (fast), above the 0.05 LSB share: the 3-cycle second slot is short at bits 6..2; the unsettled part lies on the passing side of the low compare (open: signoff/pending DR4_second_slot) |
+| DR4 comparator settling against slot length | st_threshold at the sequence's own timing (first strobe slot1(k) cycles after configuration); selftest's worst residue | bits 6..0 within 0.011 LSB of the static trip; bit 7 0.044 (typ), 0.064 (slow), 0.048 LSB (fast) above it, at or above the 0.05 LSB share (slot1(7) = 8 cycles); selftest's residue (TA - TB at a strobe against its settled value): first strobes at most 0.054 LSB (bit 7), second strobes of the unfaulted part up to 0.37 (typ), 0.23 (slow), 0.48 LSB (fast), worst at bit 4 (CI run of commit 57069a8), above the 0.05 LSB share: the 3-cycle second slot is short at bits 6..2; the unsettled part lies on the passing side of the low compare (open: signoff/pending DR4_second_slot) |
 | DR5 unit area for random DNL | unit 288 um x 3.45 um = 994 um2 (DR11); dnl rows with 10 seeds at each corner | dnl with ten seeds: worst DNL 0.109..0.295 (typ), 0.187..0.335 (slow), 0.034..0.304 LSB (fast); worst INL 0.068..0.219, 0.110..0.259, 0.041..0.189 LSB (scratch runs of the dnl bench, `signoff sim signoff/blom_ladder.toml dnl --corner C`); the project row on the midscale DNL's sigma comes with corners and mismatch (issue 7, pending) |
 | DR6 AVDD ripple budget | psrr at three corners | avdd_pp_mv 0.073 (typ), 0.094 (slow), 0.060 mV (fast) against 2 mV; VSWH 3.0..6.5 mV p-p and VCAS 1.3..1.4 mV p-p in the same runs, inside that figure |
 | DR7 cycles from START to DONE | RTL bench count; selftest cycles | 204 cycles from START to DONE in the RTL bench and in the transistor loop at typ, slow and fast (limit 240; row st_cycles 256) |
