@@ -69,7 +69,7 @@ psrr: check-corner netlists
 # the three fault cases of the st_fault row, JOBS runs at a time (default 4, about 5 min each).
 # Prints each run's flags, bit 7 first (1 = flagged, 0 = passed); fails if a run or a row fails.
 SELFTEST_RUNS := build/signoff/blom_ladder.sim.selftest/spec/selftest
-selftest: check-corner netlists rtl
+selftest: check-corner deps netlists rtl
 	@status=0; signoff sim $(CONFIG) selftest --corner $(CORNER) -j $(or $(JOBS),4) || status=$$?; \
 	  for run in $(SELFTEST_RUNS)/$(CORNER) $(SELFTEST_RUNS)/$(CORNER)_fault_case_*; do \
 	    log=$$run/post.log; \

@@ -52,14 +52,14 @@ def read_schedule(log):
 
 
 def check_sequencer_timing(rows, root):
-    """The bench's slots must be the sequencer's: compare with rtl/st_seq.sv when it is there."""
+    """The bench's slots must be the sequencer's (rtl/st_seq.sv); a missing RTL file fails."""
     for k in range(8):
         if int(rows[k]["slot1"]) != SEQ_SLOT1[k] or int(rows[k]["nsecond"]) != SEQ_SLOT2:
             fail(f"bit {k}: the bench's slots ({rows[k]['slot1']:.0f}, {rows[k]['nsecond']:.0f}) "
                  f"are not the sequencer's ({SEQ_SLOT1[k]}, {SEQ_SLOT2})")
     rtl = os.path.join(root, "rtl", "st_seq.sv")
     if not os.path.exists(rtl):
-        return
+        fail(f"{rtl} is missing: the bench's slots cannot be compared with the sequencer's")
     text = open(rtl).read()
     m = re.search(r"SLOT2\s*=\s*6'd(\d+)", text)
     if not m or int(m.group(1)) != SEQ_SLOT2:
