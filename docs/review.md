@@ -4,6 +4,10 @@ The findings of the design review of the plan (DR1..DR14, the plan's design revi
 cases of the second review (issue 4) and the repairs of issue 6. Each names the test or run
 that answers it and its result. Runs are `signoff sim signoff/blom_ladder.toml BENCH --corner
 C` unless said; "pending" names the work that will bring the answer (signoff/pending lists it).
+Unless a row names another commit, its figures come from such scratch runs made during issue 6
+(commits 591754a to ead9c30), some before the circuits reached their present state at 5b233b0.
+The README's Results table holds the figures of one CI run on the present circuits (commit
+57069a8); where a figure here differs from that table, the table's is the current one.
 
 | finding | test or run | result |
 |---|---|---|
