@@ -11,7 +11,7 @@ CORNERS  := typ slow fast
 CORNER   ?= typ
 PYTHON   ?= python3
 
-.PHONY: all deps netlists rtl dnl psrr selftest yield seq_rtl test clean check-corner
+.PHONY: all deps netlists rtl dnl psrr selftest yield seq_rtl test clean check-corner layout layout-png
 
 all: netlists rtl
 
@@ -83,6 +83,17 @@ yield:
 
 seq_rtl:
 	bash tb/run_seq_rtl.sh
+
+# The drawn ladder_core: layout/ladder_core.py places the kit's PCells in KLayout and writes
+# build/gds/ladder_core.gds (not committed); signoff/ladder_core.toml checks it (drc, lvs, pex).
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) klayout -zz
+layout:
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/ladder_core.py
+
+# docs/ladder_core.png, the picture of the drawn array (layout/png.py, KLayout's LayoutView), committed.
+layout-png: layout
+	$(KLAYOUT) -r layout/png.py
 
 # What .ci/run calls: build everything, then the project's sign-off.
 test: deps netlists rtl
