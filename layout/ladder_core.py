@@ -14,9 +14,10 @@ OUT = os.environ.get("GDS", "build/gds/ladder_core.gds")
 # ---- Placement map of the 66 units, top row first (sg13_hv_nmos w=288u l=3.45u ng=8 each).
 # R reference string (16 units), 7..0 the leg strings (4 each), T the terminating string,
 # S1..S7 the series elements (2 each). The map is point-symmetric about its centre: every string
-# has half its units in the top three rows and the mirror image in the bottom three, so every
-# string's centroid, the MSB string's, the rest of the ladder's and the reference string's, is the
-# array's centre, and a linear gradient in x or y cancels in each string. Along x each row
+# has half its units in the top three rows and their mirror images in the bottom three, so the
+# centroid of every string, the MSB string's, the rest of the ladder's and the reference string's,
+# is the array's centre, and a linear gradient in x or y moves every string's mean unit alike
+# (to first order, counting a string's units equally; its top unit weighs most). Along x each row
 # interleaves the strings. The units that set the split of the upper stages sit nearest the
 # centre: the MSB string as a cross-quad, S1 (the rest of the ladder's root) on the centre column,
 # legs 6, 5, 4 and S2, S3 beside them; the reference string (a gate bias only: its mismatch moves
@@ -299,6 +300,8 @@ box("m3", 0.2, ya - 0.3, 0.8, ya + 0.3)
 
 # ---- Labels: ports on Metal4 tracks or Metal2 gate pads (pin shapes), inner nets as plain text.
 def label(layer, text, x, y, port):
+    """A port: a pin shape and its text on the pin datatype (Magic reads those as ports); an inner
+    net: text on the text datatype (a plain label)."""
     kind = PIN if port else TXT
     if port:
         top.shapes(ly.layer(*PIN[layer])).insert(pya.Box(grid(x - 0.15), grid(y - 0.15), grid(x + 0.15), grid(y + 0.15)))
