@@ -147,11 +147,12 @@ def string_nets(code, n):
     assert len(nodes) == n + 1
     return [(nodes[i], nodes[i + 1]) for i in range(n)]
 
-DUMMY = dict(w="72u", l="3.45u", ng="2")                          # two dummy fingers of the unit's L
-XD = 7.96 + 1.0                                                   # a dummy's Activ and its gap
-RING_GAP = 2.0
+DUMMY = dict(w="36u", l="3.45u", ng="1")                          # a dummy finger of the unit's L
+DW = activ_width(DUMMY)
+XD = DW + 1.0                                                     # a dummy's Activ and its gap
+RING_GAP = 1.2
 x_units = 1.0 + RING_GAP + XD                                     # first unit column
-SLICE_H = 14.0                                                    # the leg slices' row with its bars
+SLICE_H = 10.5                                                    # the leg slices' row with its bars
 y_units = 1.0 + RING_GAP + SLICE_H                                # bottom unit row
 
 for code, places in names.items():
@@ -185,16 +186,16 @@ for r in range(len(ROWS)):
     # dummy fingers at both ends of the row, every terminal on AVSS (joined to the guard ring)
     for xd in (x_units - XD, x_right + 1.0):
         xs = place("nmosHV", xd, y, DUMMY)
-        box("poly", xd + 0.34, y + 36.18, xd + 7.62, y + 36.78)
-        for cx in (xd + 1.0, xd + 4.0, xd + 7.0):
+        box("poly", xd + 0.34, y + 36.18, xd + DW - 0.34, y + 36.78)
+        for cx in (xd + 1.0, xd + DW - 1.0):
             box("cont", cx - 0.08, y + 36.40, cx + 0.08, y + 36.56)
-        box("m1", xd, y + 36.28, xd + 7.96, y + 36.68)
+        box("m1", xd, y + 36.28, xd + DW, y + 36.68)
         for xi in xs:
             box("m1", xi - 0.08, y + 35.9, xi + 0.08, y + 36.4)
         if xd < x_units:
             box("m1", 0.5, y + 36.28, xd + 0.5, y + 36.68)
         else:
-            box("m1", xd + 7.5, y + 36.28, x_right + XD + RING_GAP + 0.5, y + 36.68)
+            box("m1", xd + DW - 0.5, y + 36.28, x_right + XD + RING_GAP + 0.5, y + 36.68)
 
 # ---- Leg slices under the array, spread evenly over its width.
 GAP_DEV = 1.2                                                     # between a gate pad and the next device
@@ -203,7 +204,7 @@ def dev_pitch(p):
 slice_w = {j: sum(dev_pitch(p) for _, p, *_ in slice_devices(j)) for j in SLICE_ORDER}
 spare = (x_right - x_units - sum(slice_w.values())) / len(SLICE_ORDER)
 assert spare > 0, "the leg slices do not fit under the array"
-y_slice = 1.0 + RING_GAP + 1.0
+y_slice = 1.0 + RING_GAP + 0.8
 x = x_units + spare / 2
 for j in SLICE_ORDER:
     for n, p, g, d, s in slice_devices(j):
@@ -240,8 +241,9 @@ place("ptap1", 1.5, 0, dict(w="%gu" % (W - 3.0), l="1u"))
 place("ptap1", 1.5, H - 1.0, dict(w="%gu" % (W - 3.0), l="1u"))
 for x0 in (1.0, W - 1.5):                                         # close the corners (no contacts)
     for y0 in (0.0, H - 1.0):
-        for layer in ("activ", "sub", "m1"):
+        for layer in ("activ", "sub"):
             box(layer, x0 - 0.1, y0 + 0.2, x0 + 0.6, y0 + 0.8)
+        box("m1", x0 - 0.6, y0 + 0.2, x0 + 1.1, y0 + 0.8)
         box("psd", x0 - 0.1, y0 - 0.03, x0 + 0.6, y0 + 1.03)
 
 # ---- Nets: one Metal4 track each, near its terminals' mean height; straight Metal3 drops.
