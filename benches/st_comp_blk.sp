@@ -16,7 +16,8 @@
 * points do not bracket a trip prints no figure.
 * Second slot (design review DR13): the low trip is searched again at 1 and 128 uA with the
 * sequencer's timing after THS flips: the operating point holds THS = 1, THS's buffer
-* input falls at 50 ns and STB's rises 300 ns later (3 cycles); CMP is read at 400 ns.
+* input falls at 50 ns and STB's rises the sequencer's second slot later (slot2 in
+* rtl/st_seq.sv: 10 cycles at bit 0, 1 uA; 4 cycles at bit 7, 128 uA); CMP is read 50 ns after.
 * low_seq_lsb_* against low_lsb_* is what the flip leaves unsettled at the strobe.
 * Settling: both currents step from 0 to I at 20 ns (THS = 1, I_A = I_B = I); the
 * error in LSB is the TA-TB voltage difference less its final (operating-point) value,
@@ -89,13 +90,21 @@ while icase < 6
   alter vca dc = ibase
   alter vcb dc = ibase
   alter vsel dc = ishigh
-  if icase >= 4
+  if icase = 4
     alter vsel dc = 1
     alter @vselp[pwl] = [ 0 0 50n 0 50.1n -1 1 -1 ]
-    alter @vstbl[pwl] = [ 0 0 350n 0 350.1n 1 ]
-    let tend = 450e-9
-    let tlow = 345e-9
-    let tread = 400.1e-9
+    alter @vstbl[pwl] = [ 0 0 1050n 0 1050.1n 1 ]
+    let tend = 1150e-9
+    let tlow = 1045e-9
+    let tread = 1100.1e-9
+  end
+  if icase = 5
+    alter vsel dc = 1
+    alter @vselp[pwl] = [ 0 0 50n 0 50.1n -1 1 -1 ]
+    alter @vstbl[pwl] = [ 0 0 450n 0 450.1n 1 ]
+    let tend = 550e-9
+    let tlow = 445e-9
+    let tread = 500.1e-9
   end
   let lo = 0
   let hi = 3e-6

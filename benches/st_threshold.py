@@ -34,7 +34,8 @@ CMP_HOLD = 99e-9        # and still valid here (STB is high for one 100 ns cycle
 CHECK_MARGIN_LSB = 0.03
 # the sequencer's timing that the bench must follow (rtl/st_seq.sv)
 SEQ_SLOT1 = {7: 8, 6: 8, 5: 10, 4: 12, 3: 16, 2: 24, 1: 36, 0: 48}
-SEQ_SLOT2 = 3
+SEQ_SLOT2 = {7: 4, 6: 5, 5: 5, 4: 6, 3: 7, 2: 8, 1: 9, 0: 10}
+SEQ_PRE = 3             # bit 7's lead-in: TA's side this many cycles before TB (DR3)
 
 
 def fail(msg):
@@ -54,22 +55,26 @@ def read_schedule(log):
 def check_sequencer_timing(rows, root):
     """The bench's slots must be the sequencer's (rtl/st_seq.sv); a missing RTL file fails."""
     for k in range(8):
-        if int(rows[k]["slot1"]) != SEQ_SLOT1[k] or int(rows[k]["nsecond"]) != SEQ_SLOT2:
-            fail(f"bit {k}: the bench's slots ({rows[k]['slot1']:.0f}, {rows[k]['nsecond']:.0f}) "
-                 f"are not the sequencer's ({SEQ_SLOT1[k]}, {SEQ_SLOT2})")
+        if int(rows[k]["slot1"]) != SEQ_SLOT1[k] or int(rows[k]["slot2"]) != SEQ_SLOT2[k] \
+                or int(rows[k]["pre"]) != SEQ_PRE:
+            fail(f"bit {k}: the bench's slots ({rows[k]['slot1']:.0f}, {rows[k]['slot2']:.0f}, "
+                 f"lead-in {rows[k]['pre']:.0f}) are not the sequencer's ({SEQ_SLOT1[k]}, "
+                 f"{SEQ_SLOT2[k]}, lead-in {SEQ_PRE})")
     rtl = os.path.join(root, "rtl", "st_seq.sv")
     if not os.path.exists(rtl):
         fail(f"{rtl} is missing: the bench's slots cannot be compared with the sequencer's")
     text = open(rtl).read()
-    m = re.search(r"SLOT2\s*=\s*6'd(\d+)", text)
-    if not m or int(m.group(1)) != SEQ_SLOT2:
-        fail("rtl/st_seq.sv: SLOT2 is not the bench's second slot")
-    table = dict((int(k), int(v)) for k, v in re.findall(r"3'd(\d):\s*slot1\s*=\s*6'd(\d+);", text))
-    default = re.search(r"default:\s*slot1\s*=\s*6'd(\d+);", text)
-    if default:
-        table.setdefault(0, int(default.group(1)))
-    if table != SEQ_SLOT1:
-        fail(f"rtl/st_seq.sv: slot1 table {table} is not the bench's {SEQ_SLOT1}")
+    m = re.search(r"\bPRE\s*=\s*6'd(\d+)", text)
+    if not m or int(m.group(1)) != SEQ_PRE:
+        fail("rtl/st_seq.sv: PRE is not the bench's lead-in of bit 7")
+    for name, want in (("slot1", SEQ_SLOT1), ("slot2", SEQ_SLOT2)):
+        table = dict((int(k), int(v)) for k, v in
+                     re.findall(rf"3'd(\d):\s*{name}\s*=\s*6'd(\d+);", text))
+        default = re.search(rf"default:\s*{name}\s*=\s*6'd(\d+);", text)
+        if default:
+            table.setdefault(0, int(default.group(1)))
+        if table != want:
+            fail(f"rtl/st_seq.sv: {name} table {table} is not the bench's {want}")
 
 
 def main():

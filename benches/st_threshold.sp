@@ -9,19 +9,23 @@ blom-ladder st_threshold bench: each bit's high and low self-test trip point on 
 * Each bit k = 7..0 is configured as the self-test sequencer does it (TB[k] = 1, TA[j] = 1
 * for j < k, TT = 1, THS = 1), at the sequencer's own timing: edges on a 100 ns clock, the
 * first strobe slot1(k) cycles after the configuration edge (the sequencer's slot1 table:
-* 8 8 10 12 16 24 36 48 cycles for bits 7..0), STB high for one cycle, the second strobe 3 cycles
-* after THS falls. A bench current source adds the difference current: on TB for the high
-* trip (THS = 1), on TA for the low trip (THS = 0); no leg is ever driven negative
+* 8 8 10 12 16 24 36 48 cycles for bits 7..0), STB high for one cycle, the second strobe slot2(k)
+* cycles after THS falls (the sequencer's slot2 table: 4 5 5 6 7 8 9 10 cycles for bits 7..0).
+* Bit 7 has the sequencer's lead-in (design review DR3): TA's side, TT and THS rise 3 cycles
+* before bit 7 reaches TB; its first slot counts from TB's edge. A bench current source adds
+* the difference current: on TB for the high trip (THS = 1), on TA for the low trip (THS = 0);
+* no leg is ever driven negative
 * (design review DR2). One transient per corner runs, for each bit:
-*   1. configuration edge with d0 = 1.5 uA on TB; the first strobe slot1(k) cycles later;
+*   1. configuration edge (bit 7: TB's edge after the lead-in) with d0 = 1.5 uA on TB; the
+*      first strobe slot1(k) cycles later;
 *   2. the static search of the high trip: THS held at 1, the TB current stepped to 1.0 uA
 *      and then to 2.0 uA (a fixed count of two steps), each held slot1(k) cycles;
 *   3. the TB current (2.0 uA) replaced by 1.5 uA on TA, held slot1(k) cycles with THS = 1,
-*      then THS falls and the second strobe comes 3 cycles later, as in the sequence;
+*      then THS falls and the second strobe comes slot2(k) cycles later, as in the sequence;
 *   4. the static search of the low trip: THS held at 0, the TA current stepped to 1.0 uA and
 *      then to 2.0 uA, each held slot1(k) cycles.
 * The first slot (slot1(k) cycles, designed to settle the comparator after a configuration
-* edge; design review DR4) is also the hold of every static step. The run is about 101 us;
+* edge; design review DR4) is also the hold of every static step. The run is about 106 us;
 * the time goes into the 48 logic edges (70..100 time points each), not the holds.
 * Solver: gear, reltol 1e-4, trtol 20 (default 7) and a 500 ns largest step: against
 * trtol 7 with 100 ns, every figure moved by 0.005 LSB or less (scratch runs at typical)
@@ -76,7 +80,9 @@ vd0 iD0 0 0
 * under test, all 0 before (sequencer idle)
 vkk kk 0 pwl(0 8 1 8)
 bact act 0 v = min(max(8 - v(kk), 0), 1)
-btb7 iTB7 0 v = {dvdd} * max(1 - abs(v(kk) - 7), 0)
+* bit 7's TB waits for its lead-in (ten: 0 until TB's edge, then 1)
+vten ten 0 pwl(0 0 1 0)
+btb7 iTB7 0 v = {dvdd} * max(1 - abs(v(kk) - 7), 0) * v(ten)
 btb6 iTB6 0 v = {dvdd} * max(1 - abs(v(kk) - 6), 0)
 btb5 iTB5 0 v = {dvdd} * max(1 - abs(v(kk) - 5), 0)
 btb4 iTB4 0 v = {dvdd} * max(1 - abs(v(kk) - 4), 0)
@@ -117,7 +123,17 @@ let slot[3] = 16
 let slot[2] = 24
 let slot[1] = 36
 let slot[0] = 48
-let nsecond = 3
+let slot2 = vector(8)
+let slot2[7] = 4
+let slot2[6] = 5
+let slot2[5] = 5
+let slot2[4] = 6
+let slot2[3] = 7
+let slot2[2] = 8
+let slot2[1] = 9
+let slot2[0] = 10
+* bit 7's lead-in: TA's side (with TT and THS) this many cycles before TB
+let npre = 3
 let d0 = 1.5e-6
 let dlo = 1.0e-6
 let dhi = 2.0e-6
@@ -152,29 +168,35 @@ let pib[0] = 0
 let pib[1] = 0
 let pia[0] = 0
 let pia[1] = 0
-let t = 2 * cyc
+let tpre = 2 * cyc
+let t = tpre + npre * cyc
 let k = 7
 while k >= 0
   let w = slot[k] * cyc
   let tcfg[k] = t
+  * the edge of TA's side, TT and THS: bit 7's lead-in comes first
+  let tside = t
+  if k = 7
+    let tside = tpre
+  end
   let ts1[k] = t + w
   let thl[k] = ts1[k] + cyc + w
   let thh[k] = thl[k] + w
   let tsw[k] = thh[k]
   let tfl[k] = tsw[k] + w
-  let ts2[k] = tfl[k] + nsecond * cyc
+  let ts2[k] = tfl[k] + slot2[k] * cyc
   let tll[k] = ts2[k] + cyc + w
   let tlh[k] = tll[k] + w
   * configuration staircase
-  let pkk[nkk] = tcfg[k]
+  let pkk[nkk] = tside
   let pkk[nkk + 1] = k + 1
-  let pkk[nkk + 2] = tcfg[k] + rmp
+  let pkk[nkk + 2] = tside + rmp
   let pkk[nkk + 3] = k
   let nkk = nkk + 4
   * THS: 1 from the configuration edge, 0 from its fall
-  let pths[nths] = tcfg[k]
+  let pths[nths] = tside
   let pths[nths + 1] = 0
-  let pths[nths + 2] = tcfg[k] + rmp
+  let pths[nths + 2] = tside + rmp
   let pths[nths + 3] = 1
   let pths[nths + 4] = tfl[k]
   let pths[nths + 5] = 1
@@ -261,6 +283,14 @@ let pstb = pstb[0, nstb - 1]
 let pib = pib[0, nib - 1]
 let pia = pia[0, nia - 1]
 alter @vkk[pwl] = pkk
+let pten = vector(6)
+let pten[0] = 0
+let pten[1] = 0
+let pten[2] = tcfg[7]
+let pten[3] = 0
+let pten[4] = tcfg[7] + rmp
+let pten[5] = 1
+alter @vten[pwl] = pten
 alter @vthsl[pwl] = pths
 alter @vstbl[pwl] = pstb
 alter @iaddb[pwl] = pib
@@ -269,6 +299,7 @@ alter @iadda[pwl] = pia
 let k = 7
 while k >= 0
   let s1 = slot[k]
+  let s2 = slot2[k]
   let e1 = tcfg[k]
   let e2 = ts1[k]
   let e3 = thl[k]
@@ -278,7 +309,7 @@ while k >= 0
   let e7 = ts2[k]
   let e8 = tll[k]
   let e9 = tlh[k]
-  echo "st_schedule k=$&k slot1=$&s1 tcfg=$&e1 ts1=$&e2 thl=$&e3 thh=$&e4 tsw=$&e5 tfl=$&e6 ts2=$&e7 tll=$&e8 tlh=$&e9 d0=$&d0 dlo=$&dlo dhi=$&dhi nsecond=$&nsecond"
+  echo "st_schedule k=$&k slot1=$&s1 tcfg=$&e1 ts1=$&e2 thl=$&e3 thh=$&e4 tsw=$&e5 tfl=$&e6 ts2=$&e7 tll=$&e8 tlh=$&e9 d0=$&d0 dlo=$&dlo dhi=$&dhi slot2=$&s2 pre=$&npre"
   let k = k - 1
 end
 echo "schedule: $&tstop s of transient"

@@ -21,11 +21,15 @@ module st_seq (
     output logic       DONE
 );
 
-    // Second slot: only the threshold current changes side. The first slot of bit k, the strobe,
-    // the second slot and its strobe take slot1(k) + 1 + SLOT2 + 1 cycles.
-    localparam logic [5:0] SLOT2 = 6'd3;
+    // Lead-in of bit 7 (design review DR3): TA's side (bits 6..0 and TT, 128 uA) is switched PRE
+    // cycles before bit 7 reaches TB, so that st_comp's diode and mirror carry the 128 uA before
+    // TB sinks it. Switched together, TB's 128 uA arrived first and pulled TB to about 10 mV for
+    // 100..200 ns, the test switches out of saturation. Lower bits need no lead-in: their step
+    // lowers both sides' currents. Bit k then takes slot1(k) + 1 + slot2(k) + 1 cycles.
+    localparam logic [5:0] PRE = 6'd3;
 
-    // First slot of bit k, in clock cycles from the configuration edge to STB's rising edge.
+    // First slot of bit k, in clock cycles from the configuration edge (bit 7: TB's edge, after
+    // the lead-in) to STB's rising edge.
     // Bit k's compare runs at 2^k uA on each side; the mirror's time constant is about
     // 1.4 us at 1 uA and 0.5 us at 4 uA (DR4), and the step to settle is 2^k uA to 0.05 LSB.
     // st_comp's block bench settles to 0.05 LSB in 0.53..0.66 us at 128 uA (R times the TB
@@ -43,6 +47,32 @@ module st_seq (
         endcase
     endfunction
 
+    // Second slot of bit k, in clock cycles from THS's fall to STB's rising edge. Only the
+    // threshold sink changes side, but st_comp's equalizer holds TB at TA for 126..184 ns and TB
+    // then swings by R times the difference current: both draw a charge from the slow diode node
+    // (TA) in proportion to the bit's distance from its low trip, which settles with the diode's
+    // own time constant (longer as the bit's current falls). At the trip itself the charge is
+    // zero. On an unfaulted part (about 1.5 LSB from the trip) TA - TB came within 0.05 LSB of
+    // its settled value 352, 410, 462, 523, 596, 684, 785 and 889 ns after THS fell at bits 7..0
+    // (worst of typ, slow and fast; scratch transients of the whole macro held in each bit's
+    // configuration with THS stepped, nominal devices), hence 4, 5, 5, 6, 7, 8, 9 and 10 cycles
+    // (design review DR4; a 3-cycle slot left up to 0.48 LSB at bit 4).
+    // Count from the edge that samples START to the edge that raises DONE: 2 (synchroniser and
+    // edge) + PRE + the sum of slot1 + the sum of slot2 + 2 strobes a bit = 2 + 3 + 162 + 54 + 16
+    // = 237 cycles (at most 240, design review DR7).
+    function automatic logic [5:0] slot2(input logic [2:0] k);
+        case (k)
+            3'd7:    slot2 = 6'd4;
+            3'd6:    slot2 = 6'd5;
+            3'd5:    slot2 = 6'd5;
+            3'd4:    slot2 = 6'd6;
+            3'd3:    slot2 = 6'd7;
+            3'd2:    slot2 = 6'd8;
+            3'd1:    slot2 = 6'd9;
+            default: slot2 = 6'd10;
+        endcase
+    endfunction
+
     // TA mask for bit k: every bit below k.
     function automatic logic [7:0] lower_mask(input logic [2:0] k);
         lower_mask = (8'd1 << k) - 8'd1;
@@ -53,7 +83,8 @@ module st_seq (
         S_SLOT1 = 3'd1,
         S_STB1  = 3'd2,
         S_SLOT2 = 3'd3,
-        S_STB2  = 3'd4
+        S_STB2  = 3'd4,
+        S_PRE   = 3'd5
     } state_t;
 
     state_t     state;
@@ -84,12 +115,12 @@ module st_seq (
         end else begin
             start_sync <= {start_sync[1:0], START};
             if (start_edge) begin
-                // Bit 7's configuration, first slot.
-                state <= S_SLOT1;
+                // Bit 7's lead-in: TA's side first, TB still off.
+                state <= S_PRE;
                 bitk  <= 3'd7;
-                cnt   <= slot1(3'd7) - 6'd1;
+                cnt   <= PRE - 6'd1;
                 TA    <= lower_mask(3'd7);
-                TB    <= 8'h80;
+                TB    <= 8'h00;
                 TT    <= 1'b1;
                 THS   <= 1'b1;
                 STB   <= 1'b0;
@@ -97,6 +128,16 @@ module st_seq (
                 DONE  <= 1'b0;
             end else begin
                 case (state)
+                    S_PRE: begin
+                        if (cnt == 6'd0) begin
+                            // bit 7 to TB: its first slot starts
+                            TB    <= 8'h80;
+                            cnt   <= slot1(3'd7) - 6'd1;
+                            state <= S_SLOT1;
+                        end else begin
+                            cnt <= cnt - 6'd1;
+                        end
+                    end
                     S_SLOT1: begin
                         if (cnt == 6'd0) begin
                             STB   <= 1'b1;
@@ -109,7 +150,7 @@ module st_seq (
                         if (CMP) FLAG[bitk] <= 1'b1;
                         STB   <= 1'b0;
                         THS   <= 1'b0;
-                        cnt   <= SLOT2 - 6'd1;
+                        cnt   <= slot2(bitk) - 6'd1;
                         state <= S_SLOT2;
                     end
                     S_SLOT2: begin

@@ -9,6 +9,8 @@
 // Checks: configuration and threshold sign at every strobe, strobe width, hold of the
 // inputs while STB is high, a clean part raises no flag, all 16 single-branch faults
 // (8 bits x +-3 LSB) give exactly the expected flag set, window edges, cycle count <= 240,
+// bit 7's lead-in (TA's side and TT on for at least 3 cycles before bit 7 reaches TB: design
+// review DR3),
 // flags hold until the next START, START held high runs once, reset clears (idle and mid-run).
 // Unknown outputs: every output bit (TA, TB, TT, THS, STB, FLAG, DONE: 28 bits) is counted if it
 // is X or Z 1 ns after RSTN falls (before any clock edge: the reset is asynchronous), at the end
@@ -143,6 +145,21 @@ module st_seq_tb;
                   "TA/TB/TT/THS moved while STB was high");
     end
 
+    // Bit 7's lead-in (design review DR3): when bit 7 reaches TB, TA's side (bits 6..0 and TT)
+    // has been on for at least LEAD_MIN cycles, so st_comp's mirror carries the 128 uA first.
+    localparam int LEAD_MIN = 3;
+    real t_side = 0.0;
+    int  leads = 0;
+
+    always @(TA or TT) t_side = $realtime;
+
+    always @(posedge TB[7]) begin
+        leads++;
+        check(TA === 8'h7F && TT === 1'b1 && ($realtime - t_side) > (LEAD_MIN - 0.01) * TCLK,
+              $sformatf("bit 7 reached TB %0.1f ns after TA = %b, TT = %b (lead-in of %0d cycles expected)",
+                        $realtime - t_side, TA, TT, LEAD_MIN));
+    end
+
     // ---------------- stimulus helpers ----------------
     // Raise START away from the clock edge (it is asynchronous: from the tester), wait for
     // DONE to rise, count the cycles. hold_start: keep START high after DONE.
@@ -153,6 +170,7 @@ module st_seq_tb;
         START = 1'b1;
         @(posedge CLK);                    // the edge that first samples START high
         strobes = 0;
+        leads = 0;
         done_prev = DONE;
         n = 0;
         forever begin
@@ -171,6 +189,7 @@ module st_seq_tb;
             end
         end
         cycles = n;
+        check(leads == 1, $sformatf("bit 7 reached TB %0d times in the run, expected once", leads));
         check(strobes == 16, $sformatf("%0d strobes in the run, expected 16", strobes));
         check(n <= MAX_CYC, $sformatf("%0d cycles from START to DONE, limit %0d", n, MAX_CYC));
         check(TA === 8'h00 && TB === 8'h00 && TT === 1'b0 && THS === 1'b0 && STB === 1'b0,
