@@ -2,7 +2,7 @@
 """Self-test trip points of blom-ladder from the st_threshold bench's transient.
 
 The bench (benches/st_threshold.sp) writes st_threshold_wave.txt (time, V_d = V(TB) - V(TA),
-the ladder's TA and TB currents I_A and I_B, the bit-0 TB switch current, CMP, STB, THS,
+the ladder's TA and TB currents I_A and I_B, CMP, STB, THS,
 DVDD) and one 'st_schedule' line a bit in its log. For each bit k this script takes:
 
   static search (THS held; the added current at 1.0 and at 2.0 uA, each after a hold):
@@ -89,7 +89,7 @@ def main():
     check_sequencer_timing(rows, os.getcwd())
     data = np.loadtxt(wave, skiprows=1)
     t = data[:, 0]
-    vd, ia, ib, ib0, cmp_v, stb, ths, dv = (data[:, i] for i in range(1, 9))
+    vd, ia, ib, cmp_v, stb, ths, dv = (data[:, i] for i in range(1, 8))
     t_end = max(r["tlh"] for r in rows.values())
     if t[-1] < t_end:
         fail(f"the transient stops at {t[-1]:.4g} s, before the schedule's end {t_end:.4g} s")
@@ -100,7 +100,7 @@ def main():
     def logic(when):
         return at(cmp_v, when) / at(dv, when)
 
-    lsb = at(ib0, rows[0]["ts1"] - STROBE_READ)
+    lsb = at(ib, rows[0]["ts1"] - STROBE_READ)     # bit 0 alone on TB
     if not lsb > 0:
         fail(f"bit 0's leg current is {lsb:.4g} A")
     print(f"lsb_ua = {lsb * 1e6:.5f}")

@@ -43,9 +43,9 @@ blom-ladder st_threshold bench: each bit's high and low self-test trip point on 
 *   when d0 is beyond the trip at timing (unless the two are closer than 0.03 LSB), must hold
 *   to the end of STB's cycle, and must be 0 while STB is low; a trip whose strobe disagrees
 *   prints no figure.
-*   Ladder currents are measured: I_A is the sum of the drain currents (PSP ids) of the
-*   ladder's TA test switches (xma0..xma7, xmat), I_B that of its TB switches (xmb0..xmb7),
-*   both at the strobe. 1 LSB is the bit-0 leg's current, I_B in bit 0's configuration at
+*   Ladder currents are measured: I_A and I_B are the currents into the ladder's TA and TB
+*   pins (the top level's 0 V monitors vmta and vmtb, which read the drawn ladder as well as
+*   its schematic), both at the strobe. 1 LSB is the bit-0 leg's current, I_B in bit 0's configuration at
 *   its first strobe. high_lsb_bK = (I_B + d_trip - I_A) / LSB and
 *   low_lsb_bK = (I_A + d_trip - I_B) / LSB; high_lsb and low_lsb are the bits' figures
 *   furthest from 1.5 LSB, printed only when all eight bits have one.
@@ -316,33 +316,18 @@ echo "schedule: $&tstop s of transient"
 set wr_singlescale
 set wr_vecnames
 * ---- the run
-save v(xdut.TA) v(xdut.TB) v(CMP) v(STB) v(THS) v(DVDD)
-+ @n.xdut.xlad.xma7.nsg13_hv_nmos[ids] @n.xdut.xlad.xma6.nsg13_hv_nmos[ids]
-+ @n.xdut.xlad.xma5.nsg13_hv_nmos[ids] @n.xdut.xlad.xma4.nsg13_hv_nmos[ids]
-+ @n.xdut.xlad.xma3.nsg13_hv_nmos[ids] @n.xdut.xlad.xma2.nsg13_hv_nmos[ids]
-+ @n.xdut.xlad.xma1.nsg13_hv_nmos[ids] @n.xdut.xlad.xma0.nsg13_hv_nmos[ids]
-+ @n.xdut.xlad.xmat.nsg13_hv_nmos[ids]
-+ @n.xdut.xlad.xmb7.nsg13_hv_nmos[ids] @n.xdut.xlad.xmb6.nsg13_hv_nmos[ids]
-+ @n.xdut.xlad.xmb5.nsg13_hv_nmos[ids] @n.xdut.xlad.xmb4.nsg13_hv_nmos[ids]
-+ @n.xdut.xlad.xmb3.nsg13_hv_nmos[ids] @n.xdut.xlad.xmb2.nsg13_hv_nmos[ids]
-+ @n.xdut.xlad.xmb1.nsg13_hv_nmos[ids] @n.xdut.xlad.xmb0.nsg13_hv_nmos[ids]
+save v(xdut.TA) v(xdut.TB) v(CMP) v(STB) v(THS) v(DVDD) i(xdut.vmta) i(xdut.vmtb)
 tran 1n $&tstop 0 500n
 let vd = v(xdut.TB) - v(xdut.TA)
-let ia = @n.xdut.xlad.xma7.nsg13_hv_nmos[ids] + @n.xdut.xlad.xma6.nsg13_hv_nmos[ids]
-let ia = ia + @n.xdut.xlad.xma5.nsg13_hv_nmos[ids] + @n.xdut.xlad.xma4.nsg13_hv_nmos[ids]
-let ia = ia + @n.xdut.xlad.xma3.nsg13_hv_nmos[ids] + @n.xdut.xlad.xma2.nsg13_hv_nmos[ids]
-let ia = ia + @n.xdut.xlad.xma1.nsg13_hv_nmos[ids] + @n.xdut.xlad.xma0.nsg13_hv_nmos[ids]
-let ia = ia + @n.xdut.xlad.xmat.nsg13_hv_nmos[ids]
-let ib = @n.xdut.xlad.xmb7.nsg13_hv_nmos[ids] + @n.xdut.xlad.xmb6.nsg13_hv_nmos[ids]
-let ib = ib + @n.xdut.xlad.xmb5.nsg13_hv_nmos[ids] + @n.xdut.xlad.xmb4.nsg13_hv_nmos[ids]
-let ib = ib + @n.xdut.xlad.xmb3.nsg13_hv_nmos[ids] + @n.xdut.xlad.xmb2.nsg13_hv_nmos[ids]
-let ib = ib + @n.xdut.xlad.xmb1.nsg13_hv_nmos[ids] + @n.xdut.xlad.xmb0.nsg13_hv_nmos[ids]
-let ib0 = @n.xdut.xlad.xmb0.nsg13_hv_nmos[ids]
+* the ladder's own TA and TB currents, from the top level's 0 V monitors (the added currents
+* enter on st_comp's side of them)
+let ia = i(xdut.vmta)
+let ib = i(xdut.vmtb)
 let cmp = v(CMP)
 let stb = v(STB)
 let ths = v(THS)
 let dv = v(DVDD)
-wrdata st_threshold_wave.txt vd ia ib ib0 cmp stb ths dv
+wrdata st_threshold_wave.txt vd ia ib cmp stb ths dv
 let npts = length(time)
 echo "time points: $&npts"
 .endc
