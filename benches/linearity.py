@@ -7,7 +7,8 @@ each step is sampled SAMPLE_BEFORE ahead of the next edge and filed under its co
 Endpoint fit: the line through codes 0 and 255. LSB = (V255 - V0) / 255.
 DNL(k) = (V(k) - V(k-1)) / LSB - 1 for k = 1..255; INL(k) = (V(k) - line(k)) / LSB.
 Reads $SIGNOFF_DIR/dnl_wave.txt (or the file given), prints the worst figures in LSB
-and writes the per-code table dnl_table.csv beside it.
+(and the signed DNL of the major carry 127 -> 128, dnl_mid_lsb) and writes the per-code
+table dnl_table.csv beside it.
 """
 import os
 import sys
@@ -41,6 +42,8 @@ def main():
     print(f"dnl_worst_code = {int(np.argmax(np.abs(dnl))) + 1}")
     print(f"inl_worst_lsb = {np.max(np.abs(inl)):.4f}")
     print(f"inl_worst_code = {int(np.argmax(np.abs(inl)))}")
+    # the major carry 127 -> 128, signed: its spread over mismatch samples is DR5's figure
+    print(f"dnl_mid_lsb = {dnl[127]:.4f}")
 
 
 if __name__ == "__main__":

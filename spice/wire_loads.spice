@@ -6,83 +6,17 @@
 *
 * Floorplan assumed for the route lengths (from the block areas of the architecture):
 *   macro <= 0.2 mm2, about 450 um x 450 um;
-*   ladder_core <= 0.08 mm2, about 280 um x 280 um, its switch and cascode rows along
-*   its top edge, its 66 units (about 1,000 um2 each) in a common-centroid array of
-*   about 8 x 9 cells of 33 um below them;
+*   ladder_core <= 0.08 mm2, planned about 280 um x 280 um with its switch and cascode
+*   rows along one edge (as drawn: 365 um x 238 um, its leg slices along the bottom edge,
+*   layout/ladder_core.py; the top-level estimates below keep the planned lengths);
 *   the nine sw_drv in a row above the switch row, about 30 um a driver (270 um);
 *   out_load (two 2 kOhm rppd) and st_comp to the right of the switch row, about 100 um
 *   from the ladder's edge; vi_conv and cas_bias to the left of the ladder's top-left
 *   corner, about 100 um from the reference string, the cascode row and the driver row.
 *
-* ---- ladder_core's share: the routes inside its boundary. A drawn and extracted
-* ---- ladder_core carries these itself: delete this group when its layout is used.
-* output, test and gate buses along the switch row, 280 um each
-cw_lc_outp OUTP AVSS 56f
-cw_lc_outn OUTN AVSS 56f
-cw_lc_ta   TA   AVSS 56f
-cw_lc_tb   TB   AVSS 56f
-* VCAS along the cascode row, 280 um
-cw_lc_vcas VCAS AVSS 56f
-* VG (IREF): the gate grid of the array, one line a row (9 x 280 um) and a spine (280 um)
-cw_lc_vg   IREF AVSS 560f
-* ladder nodes: each joins units spread over the common-centroid array, one row and a
-* spine, about 400 um each
-cw_lc_n1 xlad.N1 AVSS 80f
-cw_lc_n2 xlad.N2 AVSS 80f
-cw_lc_n3 xlad.N3 AVSS 80f
-cw_lc_n4 xlad.N4 AVSS 80f
-cw_lc_n5 xlad.N5 AVSS 80f
-cw_lc_n6 xlad.N6 AVSS 80f
-cw_lc_n7 xlad.N7 AVSS 80f
-* cascode sources: from each leg's top unit in the array up to its cascode in the
-* cascode row, half the array's height on average, 150 um each
-cw_lc_y7 xlad.Y7 AVSS 30f
-cw_lc_y6 xlad.Y6 AVSS 30f
-cw_lc_y5 xlad.Y5 AVSS 30f
-cw_lc_y4 xlad.Y4 AVSS 30f
-cw_lc_y3 xlad.Y3 AVSS 30f
-cw_lc_y2 xlad.Y2 AVSS 30f
-cw_lc_y1 xlad.Y1 AVSS 30f
-cw_lc_y0 xlad.Y0 AVSS 30f
-cw_lc_yt xlad.YT AVSS 30f
-* switch gate lines from the ladder's edge to the switch fingers, 20 um each
-cw_lc_gp7 GP7 AVSS 4f
-cw_lc_gp6 GP6 AVSS 4f
-cw_lc_gp5 GP5 AVSS 4f
-cw_lc_gp4 GP4 AVSS 4f
-cw_lc_gp3 GP3 AVSS 4f
-cw_lc_gp2 GP2 AVSS 4f
-cw_lc_gp1 GP1 AVSS 4f
-cw_lc_gp0 GP0 AVSS 4f
-cw_lc_gpt GPT AVSS 4f
-cw_lc_gn7 GN7 AVSS 4f
-cw_lc_gn6 GN6 AVSS 4f
-cw_lc_gn5 GN5 AVSS 4f
-cw_lc_gn4 GN4 AVSS 4f
-cw_lc_gn3 GN3 AVSS 4f
-cw_lc_gn2 GN2 AVSS 4f
-cw_lc_gn1 GN1 AVSS 4f
-cw_lc_gn0 GN0 AVSS 4f
-cw_lc_ga7 GA7 AVSS 4f
-cw_lc_ga6 GA6 AVSS 4f
-cw_lc_ga5 GA5 AVSS 4f
-cw_lc_ga4 GA4 AVSS 4f
-cw_lc_ga3 GA3 AVSS 4f
-cw_lc_ga2 GA2 AVSS 4f
-cw_lc_ga1 GA1 AVSS 4f
-cw_lc_ga0 GA0 AVSS 4f
-cw_lc_gat GAT AVSS 4f
-cw_lc_gb7 GB7 AVSS 4f
-cw_lc_gb6 GB6 AVSS 4f
-cw_lc_gb5 GB5 AVSS 4f
-cw_lc_gb4 GB4 AVSS 4f
-cw_lc_gb3 GB3 AVSS 4f
-cw_lc_gb2 GB2 AVSS 4f
-cw_lc_gb1 GB1 AVSS 4f
-cw_lc_gb0 GB0 AVSS 4f
-* Not counted: the inner nodes of each unit string (R1.., and those between units in
-* series), whose units sit side by side (a few um), and the switch common nodes X7..XT
-* (the cascode beside its switches).
+* ---- ladder_core's share (the routes inside its boundary) is gone: ladder_core is drawn
+* ---- (layout/ladder_core.py) and every row simulates its extracted netlist, which carries
+* ---- its own wiring capacitance.
 *
 * ---- top level: routes between the blocks, kept when ladder_core is drawn.
 * outputs from the ladder's edge to out_load (100 um) and on to the pins (100 um)

@@ -136,3 +136,27 @@ Fix: the reset falls at 5 ns, and the bench counts outputs that are X or Z after
 (reset_unknowns, row seq_reset). A scratch copy of st_seq without DONE's reset gave
 reset_unknowns = 3. Also: st_seq's old header gave a 196-cycle budget; the slots of bits 7..5
 were lengthened in the first cut, and the RTL bench and the transistor loop both count 204.
+
+F10. ladder_core layout, substrate ties: a ptap ring alone around the 31 um x 36 um units
+broke the kit's latch-up rule LU.b (every n+ point within 20 um of a p-tie) in 36 places.
+Fix: 0.4 um p+ tie strips in 1 um gaps between the unit columns (unit pitch 31.94 um).
+
+F11. ladder_core layout, drawing grid: leg slice positions from dividing the spare width fell
+off the kit's 5 nm grid (about 9,000 DRC errors). Fix: every coordinate and instance is
+snapped to 5 nm.
+
+F12. ladder_core layout, Metal1 notches: two via pads 0.05 um apart on one strip broke M1.b
+(1,188 markers). Fix: one pad a strip, covering both vias.
+
+F13. ladder_core layout, line ends: one Metal3 line ended too close to another in line, and
+a track's last via at the ring had no Metal4 end cap. Fix: 0.9 um between Metal3 line ends in
+line, and the AVSS track runs past its via.
+
+F14. ladder_core layout, ring corners: when the ring changed size, the ptap PCell's contact
+inset moved and the corner patches left Metal1 notches. Fix: the corner's Metal1 overlaps
+both bars.
+
+F15. ladder_core sign-off, the split row's bench: listing cas_bias in signoff/ladder_core.toml
+with no layout made the split row fail ("cas_bias has no layout yet; met on the schematic"),
+so the ladder_blk bench could not serve the block alone. Fix: a block bench, ladder_core_blk,
+with a copy of cas_bias's VCAS branch (its two diode devices, an ideal 8 uA) in the deck.
