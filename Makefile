@@ -11,7 +11,7 @@ CORNERS  := typ slow fast
 CORNER   ?= typ
 PYTHON   ?= python3
 
-.PHONY: all deps netlists rtl dnl psrr selftest yield seq_rtl test clean check-corner layout layout-png
+.PHONY: all deps netlists rtl dnl psrr selftest yield seq_rtl test clean check-corner layout layout-png pex
 
 all: netlists rtl
 
@@ -42,7 +42,7 @@ check-corner:
 # INL and DNL over all 256 codes at one corner, nominal devices: the per-code table (code,
 # Vp - Vn, DNL and INL in LSB), then the worst figures.
 DNL_RUN = build/signoff/blom_ladder.sim.dnl/spec/dnl/$(CORNER)
-dnl: check-corner deps netlists layout
+dnl: check-corner deps netlists pex
 	@status=0; signoff sim $(CONFIG) dnl --corner $(CORNER) --samples 0 > /dev/null || status=$$?; \
 	  tab=$(DNL_RUN)/dnl_table.csv; \
 	  test -s $$tab || { echo "error: no DNL table was written ($$tab); see $(DNL_RUN)/run.log" >&2; exit 1; }; \
@@ -55,7 +55,7 @@ dnl: check-corner deps netlists layout
 # on DVDD at 10 MHz. Prints each supply's Vp - Vn peak to peak in LSB (1 LSB = 4 mV); fails if
 # the run fails or a row misses.
 PSRR_RUN = build/signoff/blom_ladder.sim.psrr/spec/psrr/$(CORNER)
-psrr: check-corner netlists layout
+psrr: check-corner netlists pex
 	@status=0; signoff sim $(CONFIG) psrr --corner $(CORNER) || status=$$?; \
 	  log=$(PSRR_RUN)/run.log; \
 	  for s in avdd dvdd; do \
@@ -69,7 +69,7 @@ psrr: check-corner netlists layout
 # the three fault cases of the st_fault row, JOBS runs at a time (default 4, about 5 min each).
 # Prints each run's flags, bit 7 first (1 = flagged, 0 = passed); fails if a run or a row fails.
 SELFTEST_RUNS := build/signoff/blom_ladder.sim.selftest/spec/selftest
-selftest: check-corner deps netlists rtl layout
+selftest: check-corner deps netlists rtl pex
 	@status=0; signoff sim $(CONFIG) selftest --corner $(CORNER) -j $(or $(JOBS),4) || status=$$?; \
 	  for run in $(SELFTEST_RUNS)/$(CORNER) $(SELFTEST_RUNS)/$(CORNER)_fault_case_*; do \
 	    log=$$run/post.log; \
@@ -86,11 +86,21 @@ seq_rtl:
 
 # The drawn ladder_core: layout/ladder_core.py places the kit's PCells in KLayout and writes
 # build/gds/ladder_core.gds (not committed); signoff/ladder_core.toml checks it (drc, lvs, pex),
-# and signoff/blom_ladder.toml simulates its extracted netlist, so the benches' targets need it.
+# and the benches simulate its extraction (make pex).
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) klayout -zz
 layout:
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/ladder_core.py
+
+# The drawn ladder_core's netlist for the benches: signoff extracts it (Magic, capacitance, a device
+# a finger) and layout/join_fingers.py joins each transistor's fingers into one device as the
+# schematic draws it (the benches' run time; its header says why). signoff/blom_ladder.toml
+# simulates build/pex/ladder_core.spice (its `extracted` key); signoff/ladder_core.toml keeps
+# Magic's own netlist for its pex check and its split row.
+pex: layout netlists
+	signoff extract signoff/ladder_core.toml > build/gds/extract.log 2>&1 || { cat build/gds/extract.log; exit 1; }
+	@mkdir -p build/pex
+	$(PYTHON) layout/join_fingers.py build/extracted/ladder_core.spice build/pex/ladder_core.spice
 
 # docs/ladder_core.png, the picture of the drawn array (layout/png.py, KLayout's LayoutView), committed.
 layout-png: layout
@@ -99,7 +109,7 @@ layout-png: layout
 # What .ci/run calls: build everything, then the project's sign-off: the drawn ladder_core alone
 # (drc, lvs, pex and its split row), then the whole macro, whose rows simulate that extracted
 # ladder. Both run; the target fails if either fails.
-test: deps netlists rtl layout
+test: deps netlists rtl pex
 	@status=0; signoff run signoff/ladder_core.toml || status=$$?; \
 	  signoff run $(CONFIG) || status=$$?; exit $$status
 

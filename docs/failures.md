@@ -160,3 +160,20 @@ F15. ladder_core sign-off, the split row's bench: listing cas_bias in signoff/la
 with no layout made the split row fail ("cas_bias has no layout yet; met on the schematic"),
 so the ladder_blk bench could not serve the block alone. Fix: a block bench, ladder_core_blk,
 with a copy of cas_bias's VCAS branch (its two diode devices, an ideal 8 uA) in the deck.
+
+F16. ladder_core area against the architecture's 0.08 mm2 budget: the first drawn array (one
+dummy unit column a side) took 91,087 um2; single dummy fingers at the row ends, a narrower
+gap to the guard ring and a lower slice row brought it to 86,972 um2 (365.0 um x 238.2 um),
+still 8.7 % over. Cause: the 66 units of 288 um x 3.45 um with their gate bars and the 1 um
+tie gaps (F10) take 78,630 um2 before any dummy, ring, slice or track. Left open (signoff
+goal, listed in signoff/pending): only a smaller unit meets it, bounded by DR5 and DR11 and
+moving the split of DR10.
+
+F17. whole-macro benches on the drawn ladder: Magic extracts each gate finger as a device, so
+the 66 units of ng = 8 came out as 528 devices and the dnl bench at typical took 249 s against
+140 s on the schematic (one run each, side by side, `signoff sim ... dnl --corner typ
+--samples 0`); at the locked 31 dnl runs this broke the CI budget. Fix: layout/join_fingers.py
+joins each transistor's fingers into one device of the same total width with ng set, as the
+schematic draws it, and keeps every extracted capacitor (148 s). ladder_blk's split on the
+joined netlist equals the schematic's (0.129, 0.157, 0.170 LSB at typ, slow, fast), and
+ladder_core_blk on Magic's own netlist reads 0.136, 0.155, 0.179 LSB.
