@@ -40,12 +40,19 @@ bd0 iD0 0 V = V(g0) * V(DVDD)
 * limits the step again (trtol 100): with trtol 1000, 7 of 10 mismatch samples there stopped
 * with 'timestep too small' at an input edge; with trtol 100 or 7 none did, and the figures
 * of the two agree within 0.0003 LSB (F3).
+* The crossings outside the locked corners stopped the same way at ss 3.3 V 27 C and at ff
+* 3.6 V -40 C (docs/corners.md): their configuration (signoff/crossings.toml) sets the
+* variable dnl_trtol, which takes the place of the rule above.
 .csparam vdd_run = {vdd}
 .options method=gear reltol=1e-4 trtol=1000 klu rshunt=1e12
 .control
 if vdd_run < 3.15
   option trtol=100
   echo "slow corner: trtol 100"
+end
+if $?dnl_trtol
+  option trtol=$dnl_trtol
+  echo "trtol $dnl_trtol (the configuration's dnl_trtol)"
 end
 save v(OUTP) v(OUTN)
 tran 10n 25.6u

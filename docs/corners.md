@@ -79,6 +79,13 @@ own ideal 4 uA ITH, so they show the comparator alone; st_threshold shows it on 
   INL 0.126 LSB (378 s); f DNL 0.260, INL 0.193 LSB (435 s). So the circuit meets the rows
   there and the stop is the solver setting; the bench's own run is a failed run until the
   bench changes.
+  Mended: benches/dnl.sp takes trtol from the variable dnl_trtol where a configuration sets
+  it, and signoff/crossings.toml sets it to 100 for every case (the locked corners keep their
+  rule, which CI's runs at typ, slow and fast pass). Rerun at commit cce2754 with that change
+  (the drawn ladder_core's extraction, its fingers joined, and the 237-cycle self-test):
+  `signoff sim signoff/crossings.toml dnl --corner ss_res_bcs,ff_cold_3v6 --samples 0 -j 2`:
+  e DNL 0.155, INL 0.126 LSB; f DNL 0.260, INL 0.193 LSB, both met (rows dnl_typ, typ_inl),
+  both stopping nowhere.
 - st_threshold at f (ff_cold_3v6) stopped with 'timestep too small' at 18.6003 us, 0.3 ns
   into a falling edge of STB (the comparator's latch releasing); ngspice names node
   xdut.xlad.x7. A scratch copy with trtol 7 (from 20) and a 100 ns largest step (from
