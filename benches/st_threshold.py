@@ -5,20 +5,31 @@ The bench (benches/st_threshold.sp) writes st_threshold_wave.txt (time, V_d = V(
 the ladder's TA and TB currents I_A and I_B, CMP, STB, THS,
 DVDD) and one 'st_schedule' line a bit in its log. For each bit k this script takes:
 
+  the comparator's offset Vos (once a run, after the eight bits; one 'st_vos' line in the log):
+    bit 0's high configuration with the TB current on a fixed staircase (levels in units of
+    the run's ITH at the operating point, so that they follow the 3/8 ITH sink), one strobe a level;
+    V_d 1 ns before each strobe and CMP after it. CMP must read 0 up to one strobe and 1 from
+    the next on (a single flip inside the staircase), and every strobe must pass the checks
+    below; Vos is V_d midway between the last strobe that read 0 and the first that read 1,
+    known to half their V_d difference. Otherwise no figure at all: the trips need it.
+    The comparator decides at V_d = Vos whatever THS is (THS selects CMP after the latch):
+    CMP = 1 for V_d < Vos at THS = 1 and for V_d > Vos at THS = 0;
   static search (THS held; the added current at 1.0 and at 2.0 uA, each after a hold):
     V_d at the two steps; their difference gives the slope s = |dV_d/dI| (about R/2) and, by
-    interpolation, the static trip; if V_d has the same sign at both ends, no figure;
+    interpolation to V_d = Vos, the static trip; if V_d - Vos has the same sign at both ends,
+    no figure;
   trip at the sequence's timing: V_d 1 ns before STB's buffer input rises, with the added
   current d0 = 1.5 uA in place since the configuration edge (high) or since before the THS
-  edge (low): d_trip = d0 + V_d / s (high, TB side) or d0 - V_d / s (low, TA side); it must lie
-  inside the searched interval [1.0, 2.0] uA, or no figure;
+  edge (low): d_trip = d0 + (V_d - Vos) / s (high, TB side) or d0 - (V_d - Vos) / s (low, TA
+  side), the offset term 2 Vos / R of design review DR8; it must lie inside the searched
+  interval [1.0, 2.0] uA, or no figure;
   strobe check: CMP 50 ns after STB rises must read 1 exactly when d0 is beyond d_trip (not
     checked when the two are closer than 0.03 LSB), must read the same 99 ns after, and must
     be 0 2 ns before STB rises; otherwise no figure;
   figure: high_lsb_bK = (I_B + d_trip - I_A) / LSB, low_lsb_bK = (I_A + d_trip - I_B) / LSB,
     I_A and I_B at the strobe, LSB = the bit-0 leg's current (I_B in bit 0's configuration).
 
-Prints every bit's pair, the static trips (high_static_lsb_bK, low_static_lsb_bK) and,
+Prints vos_mv, every bit's pair, the static trips (high_static_lsb_bK, low_static_lsb_bK) and,
 when all eight bits have a figure, high_lsb and low_lsb: the bits' figures furthest from
 1.5 LSB. Also prints the transresistance and the number of strobe checks that failed.
 """
@@ -36,6 +47,23 @@ CHECK_MARGIN_LSB = 0.03
 SEQ_SLOT1 = {7: 8, 6: 8, 5: 10, 4: 12, 3: 16, 2: 24, 1: 36, 0: 48}
 SEQ_SLOT2 = {7: 4, 6: 5, 5: 5, 4: 6, 3: 7, 2: 8, 1: 9, 0: 10}
 SEQ_PRE = 3             # bit 7's lead-in: TA's side this many cycles before TB (DR3)
+
+
+def read_vos_schedule(log):
+    for line in open(log, errors="replace"):
+        if line.startswith("st_vos "):
+            return {key: float(val) for key, val in
+                    (item.split("=", 1) for item in line.split()[1:])}
+    return None
+
+
+def strobe_reads(at, logic, ts):
+    """CMP 2 ns before STB rises, 50 ns after and 99 ns after; whether it is a clean strobe."""
+    c_low = logic(ts - 2e-9)
+    c_on = logic(ts + CMP_AT)
+    c_hold = logic(ts + CMP_HOLD)
+    ok = c_low < 0.2 and (c_on > 0.8 or c_on < 0.2) and (c_on > 0.5) == (c_hold > 0.5)
+    return c_low, c_on, c_hold, ok
 
 
 def fail(msg):
@@ -105,6 +133,46 @@ def main():
         fail(f"bit 0's leg current is {lsb:.4g} A")
     print(f"lsb_ua = {lsb * 1e6:.5f}")
 
+    # ---- the comparator's own offset, from the staircase after the eight bits
+    sv = read_vos_schedule(log)
+    if sv is None:
+        fail(f"{log}: the offset staircase's schedule (st_vos) is missing")
+    if not 2e-6 < sv.get("ith", 0.0) < 8e-6:
+        fail(f"the offset staircase's ITH ({sv.get('ith', 0.0):.4g} A) is not near 4 uA: "
+             f"its levels would not bracket the trip")
+    n_vos = int(round(sv["n"]))
+    if n_vos < 2:
+        fail(f"the offset staircase has {n_vos} levels")
+    t_vos = [sv["ts0"] + j * sv["period"] for j in range(n_vos)]
+    if t[-1] < t_vos[-1] + CMP_HOLD:
+        fail(f"the transient stops at {t[-1]:.4g} s, before the offset staircase's end")
+    v_vos, c_vos = [], []
+    for j, ts in enumerate(t_vos):
+        if round(at(ths, ts - STROBE_READ) / at(dv, ts - STROBE_READ)) != 1:
+            fail(f"offset staircase, level {j}: THS is not 1 at the strobe")
+        c_low, c_on, c_hold, ok = strobe_reads(at, logic, ts)
+        v_vos.append(at(vd, ts - STROBE_READ))
+        c_vos.append(int(c_on > 0.5))
+        if not ok:
+            fail(f"offset staircase, level {j} ({(sv['dstart'] + j * sv['dstep']) * 1e6:.3f} uA): "
+                 f"the strobe is not clean (CMP before, at 50 ns, at 99 ns: "
+                 f"{c_low:.2f} {c_on:.2f} {c_hold:.2f}); no figure")
+    flips = [j for j in range(1, n_vos) if c_vos[j] != c_vos[j - 1]]
+    print("# vos staircase (uA, V_d mV, CMP): " + ", ".join(
+        f"{(sv['dstart'] + j * sv['dstep']) * 1e6:.2f} {v_vos[j] * 1e3:.2f} {c_vos[j]}"
+        for j in range(n_vos)))
+    if len(flips) != 1 or c_vos[0] != 0:
+        fail(f"the offset staircase {sv['dstart'] * 1e6:.3f}..."
+             f"{(sv['dstart'] + (n_vos - 1) * sv['dstep']) * 1e6:.3f} uA does not bracket a single "
+             f"flip of CMP from 0 to 1 (reads {''.join(map(str, c_vos))}); no figure")
+    m = flips[0]
+    vos = 0.5 * (v_vos[m - 1] + v_vos[m])
+    vos_half = 0.5 * abs(v_vos[m - 1] - v_vos[m])
+    if not v_vos[m] < v_vos[m - 1]:
+        fail(f"offset staircase: V_d does not fall across the flip ({v_vos[m - 1] * 1e3:.3f} "
+             f"then {v_vos[m] * 1e3:.3f} mV); no figure")
+    print(f"vos_mv = {vos * 1e3:.3f}")
+
     figures = {"high": {}, "low": {}}
     bad_strobes = 0
     for k in range(7, -1, -1):
@@ -128,13 +196,19 @@ def main():
             if not slope > 0:
                 print(f"# {name}: no figure, V_d does not move the right way (slope {slope:.4g} V/A)")
                 continue
-            if (v_lo > 0) == (v_hi > 0):
+            if (v_lo > vos) == (v_hi > vos):
                 print(f"# {name}: no figure, the search 1.0..2.0 uA does not bracket a trip "
-                      f"(V_d {v_lo * 1e3:.2f} and {v_hi * 1e3:.2f} mV)")
+                      f"(V_d {v_lo * 1e3:.2f} and {v_hi * 1e3:.2f} mV, Vos {vos * 1e3:.2f} mV)")
                 continue
-            d_static = dlo - sign * v_lo / slope
+            # the comparator decides at V_d = Vos (design review DR8: the offset term 2 Vos / R)
+            d_static = dlo - sign * (v_lo - vos) / slope
             v_s = at(vd, ts - STROBE_READ)
-            d_trip = d0 - sign * v_s / slope
+            d_trip = d0 - sign * (v_s - vos) / slope
+            if vos_half / slope / lsb > CHECK_MARGIN_LSB / 2:
+                print(f"# {name}: no figure, the offset staircase's resolution "
+                      f"(+-{vos_half / slope / lsb:.4f} LSB) is not within half the strobe "
+                      f"check's band ({CHECK_MARGIN_LSB} LSB)")
+                continue
             i_a = at(ia, ts - STROBE_READ)
             i_b = at(ib, ts - STROBE_READ)
             if side == "high":
@@ -149,10 +223,7 @@ def main():
                       f"is outside the search")
                 continue
             # the comparator's own verdict at the strobe
-            c_low = logic(ts - 2e-9)
-            c_on = logic(ts + CMP_AT)
-            c_hold = logic(ts + CMP_HOLD)
-            ok = c_low < 0.2 and (c_on > 0.8 or c_on < 0.2) and (c_on > 0.5) == (c_hold > 0.5)
+            c_low, c_on, c_hold, ok = strobe_reads(at, logic, ts)
             if abs(d0 - d_trip) / lsb >= CHECK_MARGIN_LSB:
                 ok = ok and (c_on > 0.5) == (d0 > d_trip)
             print(f"# {name}: slope {slope * 1e-6:.4f} V/uA, d_trip {d_trip * 1e6:.4f} uA "

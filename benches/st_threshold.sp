@@ -24,19 +24,27 @@ blom-ladder st_threshold bench: each bit's high and low self-test trip point on 
 *      then THS falls and the second strobe comes slot2(k) cycles later, as in the sequence;
 *   4. the static search of the low trip: THS held at 0, the TA current stepped to 1.0 uA and
 *      then to 2.0 uA, each held slot1(k) cycles.
+* After bit 0, once a run: the comparator's own offset Vos (preamp pair and latch), in bit 0's
+* high configuration (THS back to 1) with the TB current on a fixed staircase of 18 levels,
+* 0.34..0.425 ITH in steps of 0.005 ITH (1.36..1.70 uA by 0.02 uA at ITH = 4 uA), one strobe
+* a level every two cycles.
 * The first slot (slot1(k) cycles, designed to settle the comparator after a configuration
-* edge; design review DR4) is also the hold of every static step. The run is about 106 us;
-* the time goes into the 48 logic edges (70..100 time points each), not the holds.
+* edge; design review DR4) is also the hold of every static step. The run is about 113 us;
+* the time goes into the 85 logic edges (70..100 time points each), not the holds.
 * Solver: gear, reltol 1e-4, trtol 20 (default 7) and a 500 ns largest step: against
 * trtol 7 with 100 ns, every figure moved by 0.005 LSB or less (scratch runs at typical)
 * and the run needs about two thirds of the time points.
 *
 * What the figures are (benches/st_threshold.py):
-*   V_d = V(TB) - V(TA), the comparator's input, is linear in the added current: the two
-*   static steps give its slope s (the transresistance, about R/2) and, by interpolation,
-*   the static trip; a search whose two ends (1.0 and 2.0 uA) do not bracket a sign change of
-*   V_d prints no figure. The trip at the sequence's timing is d0 + V_d(t_strobe)/s for the
-*   high trip and d0 - V_d(t_strobe)/s for the low trip, with V_d read 1 ns before STB's
+*   V_d = V(TB) - V(TA), the comparator's input, is linear in the added current. The
+*   comparator decides at V_d = Vos for both compares (THS selects CMP after the latch):
+*   Vos is V_d midway between the staircase's last strobe that read 0 and its first that
+*   read 1 (to +-0.01 LSB); a staircase without a single flip gives no figure at all. The two
+*   static steps give the slope s (the transresistance, about R/2) and, by interpolation to
+*   Vos, the static trip; a search whose two ends (1.0 and 2.0 uA) do not bracket V_d = Vos
+*   prints no figure. The trip at the sequence's timing is d0 + (V_d(t_strobe) - Vos)/s for the
+*   high trip and d0 - (V_d(t_strobe) - Vos)/s for the low trip (the offset term 2 Vos / R of
+*   design review DR8), with V_d read 1 ns before STB's
 *   buffer input rises: it carries what has not settled at the strobe (first slot, DR4;
 *   second slot after THS flips, DR13). It must lie inside the searched interval.
 *   Each strobe checks the comparator itself: CMP 50 ns after STB rises must be 1 exactly
@@ -45,8 +53,9 @@ blom-ladder st_threshold bench: each bit's high and low self-test trip point on 
 *   prints no figure.
 *   Ladder currents are measured: I_A and I_B are the currents into the ladder's TA and TB
 *   pins (the top level's 0 V monitors vmta and vmtb, which read the drawn ladder as well as
-*   its schematic), both at the strobe. 1 LSB is the bit-0 leg's current, I_B in bit 0's configuration at
-*   its first strobe. high_lsb_bK = (I_B + d_trip - I_A) / LSB and
+*   its schematic; flattened, ngspice names them v.xdut.vmta and v.xdut.vmtb, and drops a
+*   save of i(xdut.vmta) without an error), both at the strobe. 1 LSB is the bit-0 leg's
+*   current, I_B in bit 0's configuration at its first strobe. high_lsb_bK = (I_B + d_trip - I_A) / LSB and
 *   low_lsb_bK = (I_A + d_trip - I_B) / LSB; high_lsb and low_lsb are the bits' figures
 *   furthest from 1.5 LSB, printed only when all eight bits have one.
 * What the bench assumes:
@@ -55,9 +64,10 @@ blom-ladder st_threshold bench: each bit's high and low self-test trip point on 
 *   - the unsettled part of V_d at a strobe does not depend on the added current; it is
 *     read at d0 = 1.5 uA, within a few tenths of an LSB of the trip, so the error is that
 *     distance times the unsettled fraction;
-*   - the comparator's preamplifier and latch add no offset beyond the 0.03 LSB margin of
-*     the strobe check (nominal devices: a systematic offset only); a mismatch sample whose
-*     offset exceeds it loses its figure instead of reporting a wrong one;
+*   - the comparator's offset measured at bit 0 holds at every bit: the preamp's tail current
+*     is fixed (ITH), so its pair's offset does not follow the common mode of TA and TB, and
+*     the latch sits behind the preamp; a strobe that disagrees with its trip by more than the
+*     0.03 LSB band still loses its figure;
 *   - the static steps start one strobe after a configuration or a THS edge and so include
 *     the strobe's kick on TA and TB, which settles within the hold.
 * The ladder's device names (xma*, xmb*, xmat in ladder_core) are needed for its currents:
@@ -110,6 +120,10 @@ iadda xdut.TA 0 pwl(0 0 1 0)
 * KLU with rshunt=1e12 (1 pS from each node to ground): docs/failures.md, F3
 .options method=gear reltol=1e-4 trtol=20 klu rshunt=1e12
 .control
+* ---- the threshold reference ITH at the operating point (same circuit, same mismatch draw),
+* for the offset staircase's levels
+op
+let ith = i(v.xdut.vmith)
 * ---- schedule (all times on the 100 ns clock; inputs ramp over 1 ns, added currents over 20 ns)
 let cyc = 100e-9
 let rmp = 1e-9
@@ -149,9 +163,9 @@ let ts2 = vector(8)
 let tll = vector(8)
 let tlh = vector(8)
 let pkk = vector(40)
-let pths = vector(80)
-let pstb = vector(160)
-let pib = vector(160)
+let pths = vector(96)
+let pstb = vector(320)
+let pib = vector(256)
 let pia = vector(160)
 let nkk = 2
 let nths = 2
@@ -261,19 +275,77 @@ while k >= 0
   let t = tlh[k]
   let k = k - 1
 end
+* ---- the comparator's own offset, in the same transient (the same mismatch draw; a block
+* bench would draw other mismatch, design review DR9): bit 0's high configuration again
+* (THS back to 1 at tv, the TA current gone), the TB current on a fixed staircase of nvos
+* levels from dvs0 up by dvst, one strobe a level, a strobe every two cycles (STB high for one
+* cycle, as the sequencer's); each level is set 20 ns after the previous strobe's STB falls.
+* The first level is held slot1(0) cycles (bit 0's own first slot) before its strobe, so the
+* THS edge has settled and V_d falls monotonically along the staircase.
+* The levels are in units of the run's own ITH (read at the operating point before the
+* transient, the top level's 0 V monitor vmith): the trip is the 3/8 ITH sink, which follows
+* the LSB over the corners (1.39 uA at slow and 1.63 uA at fast in a first cut with levels
+* fixed in uA, near the ends of its staircase). Levels 0.34..0.425 ITH (1.36..1.70 uA at
+* ITH = 4 uA): bit 0's nominal high trip is 1.52..1.53 uA at typical; its sample spread is the
+* sink's ratio (three 2/10 units against eight) and the LSB against ITH (a few hundredths of
+* a uA, 1 sigma) plus Vos / (R/2) (about 0.02 uA a sigma), so +-0.17 uA is about 4 sigma of
+* that estimate; ten typical mismatch samples of the fixed-uA cut flipped between 1.46 and
+* 1.54 uA (Vos -4.4..+2.1 mV, sigma 2.2 mV). Step 0.005 ITH (0.02 LSB): about 2.2 mV of V_d
+* a level at typical, so the flip is bracketed to 0.02 LSB (+-0.01 LSB about the midpoint);
+* the 18 strobes add 36 logic edges to the 48 of the sequence.
+let nvos = 18
+let dvs0 = 0.34 * ith
+let dvst = 0.005 * ith
+let tv = t
+let tvs0 = tv + slot[0] * cyc
+let tvper = 2 * cyc
+let pths[nths] = tv
+let pths[nths + 1] = 0
+let pths[nths + 2] = tv + rmp
+let pths[nths + 3] = 1
+let nths = nths + 4
+let pib[nib] = tv
+let pib[nib + 1] = 0
+let pib[nib + 2] = tv + rinj
+let pib[nib + 3] = dvs0
+let nib = nib + 4
+let j = 0
+while j < nvos
+  let tq = tvs0 + j * tvper
+  let pstb[nstb] = tq
+  let pstb[nstb + 1] = 0
+  let pstb[nstb + 2] = tq + rmp
+  let pstb[nstb + 3] = 1
+  let pstb[nstb + 4] = tq + cyc
+  let pstb[nstb + 5] = 1
+  let pstb[nstb + 6] = tq + cyc + rmp
+  let pstb[nstb + 7] = 0
+  let nstb = nstb + 8
+  if j < nvos - 1
+    let tn = tq + cyc + rinj
+    let pib[nib] = tn
+    let pib[nib + 1] = dvs0 + j * dvst
+    let pib[nib + 2] = tn + rinj
+    let pib[nib + 3] = dvs0 + (j + 1) * dvst
+    let nib = nib + 4
+  end
+  let j = j + 1
+end
+let t = tvs0 + nvos * tvper
 let tstop = t + cyc
+* the staircase's THS and TB current hold to the end
+let pths[nths] = tstop
+let pths[nths + 1] = 1
+let nths = nths + 2
+let pib[nib] = tstop
+let pib[nib + 1] = dvs0 + (nvos - 1) * dvst
+let nib = nib + 2
 let pkk[nkk] = tstop
 let pkk[nkk + 1] = 0
 let nkk = nkk + 2
-let pths[nths] = tstop
-let pths[nths + 1] = 0
-let nths = nths + 2
 let pstb[nstb] = tstop
 let pstb[nstb + 1] = 0
 let nstb = nstb + 2
-let pib[nib] = tstop
-let pib[nib + 1] = 0
-let nib = nib + 2
 let pia[nia] = tstop
 let pia[nia + 1] = 0
 let nia = nia + 2
@@ -312,17 +384,18 @@ while k >= 0
   echo "st_schedule k=$&k slot1=$&s1 tcfg=$&e1 ts1=$&e2 thl=$&e3 thh=$&e4 tsw=$&e5 tfl=$&e6 ts2=$&e7 tll=$&e8 tlh=$&e9 d0=$&d0 dlo=$&dlo dhi=$&dhi slot2=$&s2 pre=$&npre"
   let k = k - 1
 end
+echo "st_vos n=$&nvos tv=$&tv ts0=$&tvs0 period=$&tvper dstart=$&dvs0 dstep=$&dvst ith=$&ith"
 echo "schedule: $&tstop s of transient"
 set wr_singlescale
 set wr_vecnames
 * ---- the run
-save v(xdut.TA) v(xdut.TB) v(CMP) v(STB) v(THS) v(DVDD) i(xdut.vmta) i(xdut.vmtb)
+save v(xdut.TA) v(xdut.TB) v(CMP) v(STB) v(THS) v(DVDD) i(v.xdut.vmta) i(v.xdut.vmtb)
 tran 1n $&tstop 0 500n
 let vd = v(xdut.TB) - v(xdut.TA)
 * the ladder's own TA and TB currents, from the top level's 0 V monitors (the added currents
 * enter on st_comp's side of them)
-let ia = i(xdut.vmta)
-let ib = i(xdut.vmtb)
+let ia = i(v.xdut.vmta)
+let ib = i(v.xdut.vmtb)
 let cmp = v(CMP)
 let stb = v(STB)
 let ths = v(THS)
