@@ -8,9 +8,11 @@ Vp - Vn = 2 kOhm x (2 code - 255) uA (4 mV a LSB, -0.51 V to +0.51 V). An on-chi
 compares every bit with the sum of its lower bits and the terminating unit, against a
 +-1.5 LSB window, in fewer than 256 cycles of a 10 MHz clock.
 
-Status: the whole DAC at transistor level, schematic (with estimated wire loads), not signed
-off. Every row not met yet, and every part not built yet, is listed in `signoff/pending`,
-which CI prints.
+Status: the whole DAC at transistor level, not signed off. ladder_core is drawn (a
+common-centroid array, layout/ladder_core.py), clean in DRC and LVS, and every row of the
+macro simulates its extraction; the other blocks are schematics with estimated wire loads.
+Every row not met yet, and every part not built yet, is listed in `signoff/pending`, which CI
+prints.
 
 ## Block diagram
 
@@ -32,7 +34,11 @@ which CI prints.
 
 Leaves, one block a file, drawn in xschem (cells/): vi_conv, cas_bias, ladder_core, sw_drv,
 st_comp, out_load. The level above them is hand-written SPICE (spice/blom_ladder.spice) with
-the estimated wire loads (spice/wire_loads.spice). Ports: docs/interfaces.md.
+the estimated wire loads of the routes outside ladder_core (spice/wire_loads.spice). Ports:
+docs/interfaces.md. ladder_core's layout (`make layout`, a KLayout script with the kit's
+PCells; picture `make layout-png`):
+
+![ladder_core, 365 um x 238 um](docs/ladder_core.png)
 
 ## Results
 
@@ -77,21 +83,27 @@ bit 4's second strobe (selftest; open against DR4's 0.05 LSB share, signoff/pend
 ## Set-up and use
 
 Needs, on the machine: `signoff` (the project's sign-off command), ngspice 45 with the IHP
-SG13G2 kit under $PDK_ROOT (default /opt/pdk), xschem, Icarus Verilog, Python 3 (numpy and
-scipy are installed by the make targets where missing).
+SG13G2 kit under $PDK_ROOT (default /opt/pdk), xschem, KLayout, Magic and netgen (used by
+signoff for the drawn ladder_core), Icarus Verilog, Python 3 (numpy and scipy are installed by
+the make targets where missing).
 
     make dnl            # INL and DNL of all 256 codes at the typical corner (CORNER=slow|fast)
-    make test           # what CI runs: netlists, RTL, then signoff run signoff/blom_ladder.toml
+    make test           # what CI runs: netlists, RTL, the drawn ladder_core and its extraction,
+                        # then signoff run signoff/ladder_core.toml and signoff/blom_ladder.toml
 
 Both do their own set-up from a fresh clone (netlists from the schematics, the sequencer for
-co-simulation, the Python packages). Also: `make psrr` (each supply's output ripple in LSB),
-`make selftest` (each bit's pass/fail flag on the unfaulted part and the three fault cases),
-each with CORNER=typ|slow|fast; another corner name is an error. `make yield` needs the
-Verilog-A model, not built yet (signoff/pending).
+co-simulation, the ladder's layout and extraction, the Python packages). Also: `make psrr`
+(each supply's output ripple in LSB), `make selftest` (each bit's pass/fail flag on the
+unfaulted part and the three fault cases), each with CORNER=typ|slow|fast; another corner name
+is an error. `make layout` writes build/gds/ladder_core.gds, `make pex` its extraction for the
+benches (each transistor's fingers joined, layout/join_fingers.py), `make layout-png` the
+picture above. `make yield` needs the Verilog-A model, not built yet (signoff/pending).
 
-Sign-off: `signoff run signoff/blom_ladder.toml` (what `make test` runs). Its last line is the
-verdict: only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is
-on the pending list.
+Sign-off: `signoff run signoff/ladder_core.toml` (the drawn ladder_core: DRC, LVS,
+extraction, its split row) and `signoff run signoff/blom_ladder.toml` (every row of the
+macro), both run by `make test`. The last line of each is its verdict: only SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The corner
+crossings outside the locked corners are run by hand (signoff/crossings.toml, docs/corners.md).
 
 Design notes: docs/failures.md (each design failure, its cause and fix), docs/review.md (the
 design review's findings and the run that answers each).
