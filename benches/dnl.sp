@@ -37,9 +37,11 @@ bd2 iD2 0 V = V(g2) * V(DVDD)
 bd1 iD1 0 V = V(g1) * V(DVDD)
 bd0 iD0 0 V = V(g0) * V(DVDD)
 * At the slow corner (AVDD 3.0 V, ss, -40 C; read from vdd) the truncation-error estimate
-* limits the step again (trtol 100): with trtol 1000, 7 of 10 mismatch samples there stopped
+* limits the step again (trtol 300): with trtol 1000, 7 of 10 mismatch samples there stopped
 * with 'timestep too small' at an input edge; with trtol 100 or 7 none did, and the figures
-* of the two agree within 0.0003 LSB (F3).
+* of the two agree within 0.0003 LSB (F3). On the drawn ladder, trtol 300 ran all ten samples
+* through in 3.4..4.3 min against 6.4..7.5 min at trtol 100, with figures within 0.0002 LSB
+* of those (F27).
 * The crossings outside the locked corners stopped the same way at ss 3.3 V 27 C and at ff
 * 3.6 V -40 C (docs/corners.md): their configuration (signoff/crossings.toml) sets the
 * variable dnl_trtol, which takes the place of the rule above.
@@ -47,8 +49,8 @@ bd0 iD0 0 V = V(g0) * V(DVDD)
 .options method=gear reltol=1e-4 trtol=1000 klu rshunt=1e12
 .control
 if vdd_run < 3.15
-  option trtol=100
-  echo "slow corner: trtol 100"
+  option trtol=300
+  echo "slow corner: trtol 300"
 end
 if $?dnl_trtol
   option trtol=$dnl_trtol

@@ -17,8 +17,11 @@ vd3 iD3 0 0
 vd2 iD2 0 0
 vd1 iD1 0 0
 vd0 iD0 0 0
-* KLU with rshunt=1e12 (1 pS from each node to ground): docs/failures.md, F3
-.options method=gear reltol=1e-4 klu rshunt=1e12
+* KLU with rshunt=1e12 (1 pS from each node to ground): docs/failures.md, F3. trtol 1 (default
+* 7): on the drawn ladder's extraction the slow corner stopped with 'timestep too small' as the
+* ramp passed 0.81 V (1.35 us); with trtol 1 it runs through at every corner and the figures
+* agree with the schematic's within 0.05 us (F26)
+.options method=gear reltol=1e-4 klu rshunt=1e12 trtol=1
 .control
 save i(v.xdut.vmiref) i(v.xdut.vmibias) i(v.xdut.vmith)
 tran 10n 50u 0 50n

@@ -42,43 +42,58 @@ PCells; picture `make layout-png`):
 
 ## Results
 
-All figures below come from one run: `signoff run signoff/blom_ladder.toml` (what `make test`
-runs) on a clean clone of commit 57069a8, 2026-12-23, at the corners typ, slow and fast (dnl
-and inl also with 10 mismatch samples a corner), on the schematic with the estimated wire
-loads; no layout is extracted yet. The run took 18 minutes on 8 cores (137 CPU-minutes). Its
-verdict was SIGNOFF OPEN: not signed off, everything that failed is in `signoff/pending`.
+All figures below come from one run, `.ci/run` (what `make test` runs: `signoff run
+signoff/ladder_core.toml`, then `signoff run signoff/blom_ladder.toml`) on a clean clone of
+commit 2cb2874, 2026-12-23, at the corners typ, slow and fast (dnl and inl with 10 mismatch
+samples a corner, the project rows dnl_mid_sigma and the trip points with 10 at typ). Every row
+of the macro ran on the drawn ladder_core's extraction (capacitance, each transistor's fingers
+joined) with the other blocks as schematics ("met on the schematic" in signoff's words, as not
+every block is drawn). The run took 38 minutes on 8 cores. Verdicts: ladder_core SIGNOFF OPEN
+(drc, lvs, pex, its row and its planted fault passed; its area goal is open); blom_ladder
+SIGNOFF FAIL, for one run: startup at slow stopped with 'timestep too small' on the drawn
+ladder; the bench was mended after it (docs/failures.md F26), and its row reads from the
+scratch runs named there. Everything else that failed is in `signoff/pending`.
 
 | Row | Limit | Worst (where) | Range over the run | Status |
 |---|---|---|---|---|
-| dnl_typ, largest \|DNL\|, nominal devices | <= 0.9 LSB | 0.137 LSB (typ) | - | met, schematic |
-| dnl, largest \|DNL\|, mismatch | <= 0.9 LSB | 0.336 LSB (slow, sample 8) | 0.034 .. 0.336 | met, schematic |
-| inl, endpoint fit, mismatch | <= 1 LSB | 0.259 LSB (slow, sample 8) | 0.041 .. 0.259 | met, schematic |
-| typ_inl (project row), nominal | <= 1 LSB | 0.116 LSB (typ) | - | met, schematic |
-| ladder_split (project row), 2^k x split error | <= 0.25 LSB | 0.170 LSB (fast) | 0.129 .. 0.170 | met, schematic |
-| span_v, Vp - Vn code 255 less code 0 | 0.9894 .. 1.0506 V | 1.0192 V (fast) | 1.0192 .. 1.0194 | met, schematic |
-| settle_ns, 127 to 128 within 2 mV | <= 500 ns | 3.42 ns (fast) | 2.43 .. 3.42 | met, schematic |
-| impulse_pvs, 127 to 128 glitch (stretch) | <= 10 pV*s | 4.99 pV*s (slow) | 3.11 .. 4.99 | met, schematic |
-| avdd_pp_mv, 100 mV p-p 1 MHz on AVDD | <= 2 mV | 0.093 mV (slow) | 0.059 .. 0.093 | met, schematic |
-| dvdd_pp_mv, 100 mV p-p 10 MHz on DVDD | <= 2 mV | 0 mV (below the bench's resolution) | 0 .. 0 | met, schematic |
-| st_threshold high_lsb | 1 .. 2 LSB | 1.587 LSB (slow) | 1.557 .. 1.587 | met, schematic |
-| st_threshold low_lsb | 1 .. 2 LSB | 1.553 LSB (slow) | 1.532 .. 1.553 | met, schematic |
-| selftest clean_flags | 0 | 0 (typ, slow, fast) | - | met, schematic |
-| selftest fault_flagged, fault cases 1..3 | >= 1 | 1 at every case and corner | - | met, schematic |
-| selftest cycles at 10 MHz | <= 256 | 204 | - | met, schematic |
-| stability, smallest phase margin | >= 60 deg | 70.9 deg (typ) | 70.9 .. 71.8 | met, schematic |
-| startup, 5 us AVDD ramp to 1 % | <= 20 us | 15.8 us (slow) | 15.3 .. 15.8 | met, schematic |
-| iavdd_ma, averaged, code moving | <= 1.2 mA | 0.460 mA (typ) | - | met, schematic |
+| dnl_typ, largest \|DNL\|, nominal devices | <= 0.9 LSB | 0.137 LSB (typ) | - | met |
+| dnl, largest \|DNL\|, mismatch | <= 0.9 LSB | 0.298 LSB (fast, sample 8) | 0.034 .. 0.298 | met |
+| inl, endpoint fit, mismatch | <= 1 LSB | 0.208 LSB (slow, sample 9) | 0.022 .. 0.208 | met |
+| typ_inl (project row), nominal | <= 1 LSB | 0.116 LSB (typ) | - | met |
+| dnl_mid_sigma (project row, DR5), sigma of DNL at 127 -> 128 | <= 0.2 LSB | 0.109 LSB (typ, 10 samples) | - | met |
+| ladder_split (project row), 2^k x split error | <= 0.25 LSB | 0.170 LSB (fast) | 0.129 .. 0.170 | met |
+| span_v, Vp - Vn code 255 less code 0 | 0.9894 .. 1.0506 V | 1.0192 V (fast) | 1.0192 .. 1.0194 | met |
+| settle_ns, 127 to 128 within 2 mV | <= 500 ns | 3.59 ns (fast) | 2.78 .. 3.59 | met |
+| impulse_pvs, 127 to 128 glitch (stretch), drawn ladder | <= 10 pV*s | 7.91 pV*s (fast) | 5.55 .. 7.91 | met |
+| avdd_pp_mv, 100 mV p-p 1 MHz on AVDD | <= 2 mV | 0.086 mV (slow) | 0.063 .. 0.086 | met |
+| dvdd_pp_mv, 100 mV p-p 10 MHz on DVDD | <= 2 mV | 0 mV (below the bench's resolution) | 0 .. 0 | met |
+| st_threshold high_lsb | 1 .. 2 LSB | 1.547 LSB (typ) | 1.534 .. 1.547 | met |
+| st_threshold low_lsb | 1 .. 2 LSB | 1.551 LSB (slow) | 1.527 .. 1.551 | met |
+| trip points with mismatch (project rows, DR8), high / low | 1 .. 2 LSB | 1.423 (sample 7) / 1.627 LSB (sample 8) | 1.423 .. 1.574 / 1.421 .. 1.627 | met |
+| selftest clean_flags | 0 | 0 (typ, slow, fast) | - | met |
+| selftest fault_flagged, fault cases 1..3 | >= 1 | 1 at every case and corner | - | met |
+| selftest cycles at 10 MHz | <= 256 | 237 | - | met |
+| stability, smallest phase margin | >= 60 deg | 70.9 deg (typ) | 70.9 .. 71.8 | met |
+| startup, 5 us AVDD ramp to 1 % | <= 20 us | slow: no figure in this run (F26); 15.79 us in the mended bench's scratch run | 15.31 .. 15.50 (typ, fast) | see the note above |
+| iavdd_ma, averaged, code moving | <= 1.2 mA | 0.459 mA (typ) | - | met |
 | seq_bench, RTL bench failures | 0 | 0 | - | met |
 | seq_reset, unknown outputs after reset | 0 | 0 | - | met |
 | model_dnl, model_dnl gap | <= 0.2 LSB | not measured: no model yet | - | pending |
 | inl_yield (stretch) | >= 95 % | not measured: no model yet | - | pending |
 | seq_setup, seq_hold, seq_drc | slack >= 0, 0 markers | not measured: no flow yet | - | pending |
 
+The drawn ladder_core (signoff/ladder_core.toml, same run): DRC clean (the kit's KLayout deck),
+LVS clean (109 devices, 42 ports), extraction 10,426 fF of wiring; 365.0 um x 238.2 um =
+86,972 um2, 8.7 % over the architecture's 0.08 mm2 budget (open, signoff/pending); its block
+row, the split on Magic's netlist with a replica VCAS, 0.179 LSB at worst (fast); the planted
+layout fault (one unit's source strip without vias) caught by lvs, the planted circuit fault
+(bit 6's switch gates swapped at the top level) caught by the span row.
+
 Other figures of the same run, from the benches' logs (build/signoff/blom_ladder/spec/):
-VSWH droop at the midscale step at most 6.93 mV, recovered within 41 ns (step); in the
-self-test, TA and TB at every strobe no lower than 1.40 V (slow, fault case 2), the worst
-residue at a strobe of the unfaulted part 0.37 (typ), 0.23 (slow) and 0.48 LSB (fast), all at
-bit 4's second strobe (selftest; open against DR4's 0.05 LSB share, signoff/pending).
+VSWH droop at the midscale step at most 6.42 mV, recovered within 39 ns (step); in the
+self-test, TB over the whole sequence no lower than 1.40 V (slow, fault case 2), the worst
+residue at a strobe of the unfaulted part 0.022 (typ), 0.021 (slow) and 0.030 LSB (fast);
+the comparator's offset with mismatch -5.9..+1.8 mV over the ten typical samples.
 
 ## Set-up and use
 

@@ -92,6 +92,17 @@ own ideal 4 uA ITH, so they show the comparator alone; st_threshold shows it on 
   500 ns) stopped at the same instant. Not found yet; st_comp_blk, which strobes the same
   comparator at f, ran through (it has its own solver options: no KLU, abstol 1e-13,
   gmin 1e-15).
+  Rerun at commit 2cb2874 (the bench with its offset staircase, the drawn ladder's extraction):
+  `signoff sim signoff/crossings.toml st_threshold --corner ff_cold_3v6 --samples 0` stopped
+  with 'timestep too small' at 1.4003 us, 0.3 ns into bit 7's first STB falling edge (ngspice
+  names node vref). Three scratch copies of the deck, run the same way through a scratch
+  configuration outside the project, stopped at the same instant: without KLU; with abstol
+  1e-13 and gmin 1e-15 (st_comp_blk's); with gear of order 2; with trtol 1 (which mended the
+  startup bench, docs/failures.md F26). Cause not found; open in
+  signoff/pending (crossing_f_st_threshold), with docs/failures.md F25. The comparator does work
+  there in the whole self-test loop: `signoff sim signoff/crossings.toml selftest --corner
+  ff_cold_3v6 --samples 0`, the unfaulted part (the fault cases were not run), ran through with
+  clean_flags 0, cycles 237, TB no lower than 2.33 V and a worst residue of 0.010 LSB.
 
 ### Close to a limit
 

@@ -177,3 +177,69 @@ joins each transistor's fingers into one device of the same total width with ng 
 schematic draws it, and keeps every extracted capacitor (148 s). ladder_blk's split on the
 joined netlist equals the schematic's (0.129, 0.157, 0.170 LSB at typ, slow, fast), and
 ladder_core_blk on Magic's own netlist reads 0.136, 0.155, 0.179 LSB.
+
+F18. self-test, DR4's second slot: the 3-cycle second slot left up to 0.37 (typ), 0.23 (slow)
+and 0.48 LSB (fast) of residue at bit 4's second strobe on an unfaulted part (CI run of commit
+57069a8). Cause: the TB equaliser and TB's swing draw a charge from the slow diode node TA in
+proportion to the bit's distance from its low trip; TA's deviation of up to about 2 mV comes
+back about 100 times larger on TA - TB through the mirror and dies at the diode's own rate (at
+the trip itself the charge is zero, so no decision was wrong). Fix: a second slot a bit of 4,
+5, 5, 6, 7, 8, 9, 10 cycles for bits 7..0, from scratch runs of the whole macro held in each
+bit's set-up with THS stepped, at the three corners; worst residue 0.032 LSB (fast).
+
+F19. self-test, DR3's dip: with bit 7 set up on one edge, TB's 128 uA discharged TB's few
+hundred fF before the diode on TA (tens of pF) reached 128 uA: TB at 8..29 mV for 100..200 ns,
+the test switch and cascode out of saturation. Fix: a 3-cycle lead-in, TA's side (bits 6..0,
+TT, THS) on before bit 7 reaches TB; TB now stays at 1.60 V or more at slow. The sequence
+takes 237 cycles (DR7: at most 240).
+
+F20. st_comp, a shorter equaliser pulse (tried, not adopted): halving the pulse (delay
+capacitor 14/10 to 6/10, about 55 ns at slow) cut bit 4's settling to 0.05 LSB from 467 to
+378 ns (fast) and 523 to 481 ns (slow), but a 3-cycle slot still left 0.17..0.19 LSB at bit 4,
+and it would leave TB less time to reach TA at the trip. Dropped for the per-bit slots (F18).
+
+F21. st_threshold on the drawn ladder: the bench read the ladder's TA and TB currents from the
+PSP devices' ids (@n.xdut.xlad.xma7...), which the extracted netlist renames, so it gave no
+figure there. Fix: 0 V monitors vmta and vmtb at the top level. The first form of the read,
+`save i(xdut.vmta)`, was dropped by ngspice without an error (the flattened name is
+v.xdut.vmta) and the next `let` failed; it reads i(v.xdut.vmta) and i(v.xdut.vmtb).
+
+F22. st_threshold with mismatch (DR8): in ten fixed-seed samples at typical, sample 10 read
+"no figure, the strobe disagrees" at bit 5 (d0 1.5 uA, computed trip 1.4698 uA, 0.03 LSB
+apart): the trips assumed that the comparator decides at V_d = 0, but its preamp and latch
+offset reaches -4.4..+2.1 mV with mismatch. Fix: the bench measures the offset Vos on a
+staircase of bit 0's high compare in the same transient (same mismatch draw) and counts it in
+every trip and strobe check; all ten samples then give figures within 1.42..1.65 LSB.
+
+F23. st_threshold's first staircase, its levels fixed in uA, flipped at level 2 of 18 at slow
+(1.39 uA) and 15 of 18 at fast (1.63 uA): the trip is the 3/8 ITH sink, which follows the LSB
+(0.903 uA at slow, 1.092 uA at fast). Fix: levels in units of the run's own ITH, read from an
+operating point at the start of the run.
+
+F24. dnl bench at the crossings: 'timestep too small' at an input edge at ss 3.3 V 27 C res
+bcs (12.8 us) and at ff 3.6 V -40 C (21.8 us). Cause: trtol 1000, which the deck uses at
+AVDD >= 3.15 V (F3), also at those cases. Fix: a configuration's variable dnl_trtol sets
+trtol; the crossings set 100, and both cases run through (docs/corners.md).
+
+F25. st_threshold at ff 3.6 V -40 C (a crossing, docs/corners.md): 'timestep too small' 0.3 ns
+into an STB falling edge, the comparator's latch releasing (at 18.6 us in the bench of commit
+1d690a9, at 1.4 us in the bench with its offset staircase). Tried, each stopping at the same
+instant: trtol 7 with a 100 ns largest step; no KLU; abstol 1e-13 with gmin 1e-15; gear of
+order 2; trtol 1. Cause not found; open (signoff/pending). The whole self-test loop runs through at
+that case (unfaulted part: no flag, worst residue 0.010 LSB).
+
+F26. startup bench on the drawn ladder: the first CI run on the extraction (commit 2cb2874)
+stopped at slow with 'timestep too small' at 1.354 us, as AVDD's ramp passed 0.81 V (ngspice
+names node vref); Magic's per-finger netlist stopped there too (1.351 us), the schematic ran
+through (15.84 us), and a copy without KLU (abstol 1e-13, gmin 1e-15) stopped at 1.351 us. Fix:
+trtol 1 (default 7), or a 5 ns largest step, each ran through (15.79 and 15.78 us); trtol 1 is
+used, about a minute a run (typ 15.51, fast 15.29 us).
+
+F27. run budget of CI on the drawn ladder: the CI run of commit 2cb2874 took 38 minutes on 8
+cores and its runs about 265 CPU-minutes (dnl 122, of which the ten slow samples at trtol 100
+took 70; st_threshold 66 with its offset staircase and ten typical samples; selftest 68), above
+the 200 CPU-minutes that a 2-core machine can finish within CI's 120 minutes. Fixes: the dnl
+bench at slow uses trtol 300 (ten samples in 3.4..4.3 min each against 6.4..7.5, worst DNL and
+INL within 0.0002 LSB of the trtol 100 run: `signoff sim ... dnl --corner slow --samples 10`
+with the changed deck, scratch configuration), and the trip rows with mismatch run five
+samples instead of ten (about 25 CPU-minutes).
