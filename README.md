@@ -44,15 +44,14 @@ PCells; picture `make layout-png`):
 
 All figures below come from one run, `.ci/run` (what `make test` runs: `signoff run
 signoff/ladder_core.toml`, then `signoff run signoff/blom_ladder.toml`) on a clean clone of
-commit 2cb2874, 2026-12-23, at the corners typ, slow and fast (dnl and inl with 10 mismatch
-samples a corner, the project rows dnl_mid_sigma and the trip points with 10 at typ). Every row
-of the macro ran on the drawn ladder_core's extraction (capacitance, each transistor's fingers
-joined) with the other blocks as schematics ("met on the schematic" in signoff's words, as not
-every block is drawn). The run took 38 minutes on 8 cores. Verdicts: ladder_core SIGNOFF OPEN
-(drc, lvs, pex, its row and its planted fault passed; its area goal is open); blom_ladder
-SIGNOFF FAIL, for one run: startup at slow stopped with 'timestep too small' on the drawn
-ladder; the bench was mended after it (docs/failures.md F26), and its row reads from the
-scratch runs named there. Everything else that failed is in `signoff/pending`.
+commit 5de6332, 2026-12-23, at the corners typ, slow and fast (dnl and inl with 10 mismatch
+samples a corner, the project row dnl_mid_sigma on the 10 typical ones, the trip points with
+5 at typ). Every row of the macro ran on the drawn ladder_core's extraction (capacitance, each
+transistor's fingers joined) with the other blocks as schematics ("met on the schematic" in
+signoff's words, as not every block is drawn). The run took 30 minutes on 8 cores (its
+simulations about 210 CPU-minutes). Verdicts: ladder_core SIGNOFF OPEN (drc, lvs, pex, its row
+and its planted fault passed; its area goal is open), blom_ladder SIGNOFF OPEN: not signed
+off, everything that failed is in `signoff/pending`.
 
 | Row | Limit | Worst (where) | Range over the run | Status |
 |---|---|---|---|---|
@@ -69,12 +68,12 @@ scratch runs named there. Everything else that failed is in `signoff/pending`.
 | dvdd_pp_mv, 100 mV p-p 10 MHz on DVDD | <= 2 mV | 0 mV (below the bench's resolution) | 0 .. 0 | met |
 | st_threshold high_lsb | 1 .. 2 LSB | 1.547 LSB (typ) | 1.534 .. 1.547 | met |
 | st_threshold low_lsb | 1 .. 2 LSB | 1.551 LSB (slow) | 1.527 .. 1.551 | met |
-| trip points with mismatch (project rows, DR8), high / low | 1 .. 2 LSB | 1.423 (sample 7) / 1.627 LSB (sample 8) | 1.423 .. 1.574 / 1.421 .. 1.627 | met |
+| trip points with mismatch (project rows, DR8), high / low | 1 .. 2 LSB | 1.571 (sample 5) / 1.583 LSB (sample 3) | 1.462 .. 1.571 / 1.481 .. 1.583 | met |
 | selftest clean_flags | 0 | 0 (typ, slow, fast) | - | met |
 | selftest fault_flagged, fault cases 1..3 | >= 1 | 1 at every case and corner | - | met |
 | selftest cycles at 10 MHz | <= 256 | 237 | - | met |
 | stability, smallest phase margin | >= 60 deg | 70.9 deg (typ) | 70.9 .. 71.8 | met |
-| startup, 5 us AVDD ramp to 1 % | <= 20 us | slow: no figure in this run (F26); 15.79 us in the mended bench's scratch run | 15.31 .. 15.50 (typ, fast) | see the note above |
+| startup, 5 us AVDD ramp to 1 % | <= 20 us | 15.79 us (slow) | 15.29 .. 15.79 | met |
 | iavdd_ma, averaged, code moving | <= 1.2 mA | 0.459 mA (typ) | - | met |
 | seq_bench, RTL bench failures | 0 | 0 | - | met |
 | seq_reset, unknown outputs after reset | 0 | 0 | - | met |
@@ -93,7 +92,8 @@ Other figures of the same run, from the benches' logs (build/signoff/blom_ladder
 VSWH droop at the midscale step at most 6.42 mV, recovered within 39 ns (step); in the
 self-test, TB over the whole sequence no lower than 1.40 V (slow, fault case 2), the worst
 residue at a strobe of the unfaulted part 0.022 (typ), 0.021 (slow) and 0.030 LSB (fast);
-the comparator's offset with mismatch -5.9..+1.8 mV over the ten typical samples.
+the comparator's offset with mismatch -5.9..+0.04 mV over the five typical samples
+(-5.9..+1.8 mV over ten in the CI run of commit 2cb2874, docs/review.md).
 
 ## Set-up and use
 

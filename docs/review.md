@@ -5,7 +5,10 @@ cases of the second review (issue 4), the repairs of issue 6 and the work of iss
 mismatch, the drawn ladder_core). Each names the test or run that answers it and its result.
 Figures named "CI run of commit 2cb2874" come from `.ci/run` on a clean clone of that commit
 (signoff run of signoff/ladder_core.toml and signoff/blom_ladder.toml, the macro's rows on the
-drawn ladder's extraction); the README's Results table holds the same run. Other rows name
+drawn ladder's extraction). The CI run of the next commit, 5de6332, from which the README's
+Results table comes, gave the same figures except: startup at slow met (15.79 us), the worst
+INL 0.2079 LSB (slow sample 9; the dnl bench at slow at trtol 300), and the trip rows with
+mismatch on five samples (high 1.462..1.571, low 1.481..1.583 LSB). Other rows name
 their runs; rows that name none come from scratch runs of issue 6 (`signoff sim
 signoff/blom_ladder.toml BENCH --corner C`, commits 591754a to ead9c30) on the schematic.
 
@@ -50,7 +53,7 @@ signoff/blom_ladder.toml BENCH --corner C`, commits 591754a to ead9c30) on the s
 
 | item | test or run | result |
 |---|---|---|
-| every transistor row at typ, slow and fast, dnl and inl with ten seeds, on the drawn ladder | CI run of commit 2cb2874 | all met but startup at slow, which stopped with 'timestep too small' on the extraction; mended (trtol 1, docs/failures.md F26: 15.79 us at slow in a scratch run) and rerun by the CI of the final commit (README) |
+| every transistor row at typ, slow and fast, dnl and inl with ten seeds, on the drawn ladder | CI runs of commits 2cb2874 and 5de6332 | all met in the second; in the first, startup at slow stopped with 'timestep too small' on the extraction, mended by trtol 1 (docs/failures.md F26; 15.29..15.79 us in the second) |
 | DR5 and DR8 project rows | dnl_mid_sigma; st_threshold_high_mismatch, st_threshold_low_mismatch | as DR5 and DR8 above; the comparator's 3-sigma offset misses DR8's 0.05 LSB budget at fast (open: signoff/pending DR8_offset_budget) |
 | the crossings, once, outside CI | docs/corners.md (signoff/crossings.toml, one bench a case) | every row met where the bench ran; dnl at ss 3.3 V 27 C and ff 3.6 V -40 C stopped at trtol 1000 and runs through at trtol 100 (mended); st_threshold at ff 3.6 V -40 C stops at an STB edge after five solver tries (open: crossing_f_st_threshold), while the whole self-test loop runs through there; startup at ss 3.0 V 105 C 18.8 us against 20 us, the least margin |
 | a planted circuit fault | [[fault]] swapped_switch_gates_bit6 (tests/faults/): bit 6's switch gates written in each other's places on the ladder's instance line | the span row fails on the faulted copy (CI run of commit 2cb2874, faults check passed) |
@@ -58,4 +61,4 @@ signoff/blom_ladder.toml BENCH --corner C`, commits 591754a to ead9c30) on the s
 | the macro's rows on the drawn core | signoff/blom_ladder.toml: ladder_core's layout key, its extraction with each transistor's fingers joined (layout/join_fingers.py, F17), its wire loads removed | glitch on the drawn ladder 5.55..7.91 pV*s (the schematic with wire loads read 3.11..4.99); the other figures as in the rows above |
 | a planted layout fault | [[fault]] in signoff/ladder_core.toml (tests/faults/ladder_core_missing_via.patch): one MSB unit's source strip without its Via1 cuts | caught by lvs (110 devices against 109 and unmatched nets; CI run of commit 2cb2874) |
 | a picture of the array | `make layout-png` (layout/png.py) | docs/ladder_core.png |
-| CI's run budget | the CI run of commit 2cb2874: 38 min on 8 cores, about 265 CPU-minutes | over the 200; the dnl bench at slow at trtol 300 and five samples for the trip rows with mismatch (docs/failures.md F27); the final CI's figures are in the README |
+| CI's run budget | the CI run of commit 2cb2874: 38 min on 8 cores, about 265 CPU-minutes | over the 200; the dnl bench at slow at trtol 300 and five samples for the trip rows with mismatch (docs/failures.md F27): the CI run of commit 5de6332 took 30 min on 8 cores, its simulations about 210 CPU-minutes (dnl 92, selftest 68, st_threshold 38), still a little over the 200 |
