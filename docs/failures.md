@@ -137,7 +137,8 @@ Fix: the reset falls at 5 ns, and the bench counts outputs that are X or Z after
 reset_unknowns = 3. Also: st_seq's old header gave a 196-cycle budget; the slots of bits 7..5
 were lengthened in the first cut, and the RTL bench and the transistor loop both count 204.
 
-F10. ladder_core layout, substrate ties: a ptap ring alone around the 31 um x 36 um units
+F10. ladder_core layout (F10..F14: DRC of the kit's KLayout deck while drawing, `signoff run
+signoff/ladder_core.toml`, commits 860aa94..1d690a9), substrate ties: a ptap ring alone around the 31 um x 36 um units
 broke the kit's latch-up rule LU.b (every n+ point within 20 um of a p-tie) in 36 places.
 Fix: 0.4 um p+ tie strips in 1 um gaps between the unit columns (unit pitch 31.94 um).
 
@@ -162,8 +163,8 @@ so the ladder_blk bench could not serve the block alone. Fix: a block bench, lad
 with a copy of cas_bias's VCAS branch (its two diode devices, an ideal 8 uA) in the deck.
 
 F16. ladder_core area against the architecture's 0.08 mm2 budget: the first drawn array (one
-dummy unit column a side) took 91,087 um2; single dummy fingers at the row ends, a narrower
-gap to the guard ring and a lower slice row brought it to 86,972 um2 (365.0 um x 238.2 um),
+dummy unit column a side, commit 860aa94) took 91,087 um2; single dummy fingers at the row ends, a narrower
+gap to the guard ring and a lower slice row brought it to 86,972 um2 (365.0 um x 238.2 um, commit 1d690a9),
 still 8.7 % over. Cause: the 66 units of 288 um x 3.45 um with their gate bars and the 1 um
 tie gaps (F10) take 78,630 um2 before any dummy, ring, slice or track. Left open (signoff
 goal, listed in signoff/pending): only a smaller unit meets it, bounded by DR5 and DR11 and
@@ -172,7 +173,7 @@ moving the split of DR10.
 F17. whole-macro benches on the drawn ladder: Magic extracts each gate finger as a device, so
 the 66 units of ng = 8 came out as 528 devices and the dnl bench at typical took 249 s against
 140 s on the schematic (one run each, side by side, `signoff sim ... dnl --corner typ
---samples 0`); at the locked 31 dnl runs this broke the CI budget. Fix: layout/join_fingers.py
+--samples 0`, commit 07cc65e); at the locked 31 dnl runs this broke the CI budget. Fix: layout/join_fingers.py
 joins each transistor's fingers into one device of the same total width with ng set, as the
 schematic draws it, and keeps every extracted capacitor (148 s). ladder_blk's split on the
 joined netlist equals the schematic's (0.129, 0.157, 0.170 LSB at typ, slow, fast), and
@@ -185,12 +186,14 @@ proportion to the bit's distance from its low trip; TA's deviation of up to abou
 back about 100 times larger on TA - TB through the mirror and dies at the diode's own rate (at
 the trip itself the charge is zero, so no decision was wrong). Fix: a second slot a bit of 4,
 5, 5, 6, 7, 8, 9, 10 cycles for bits 7..0, from scratch runs of the whole macro held in each
-bit's set-up with THS stepped, at the three corners; worst residue 0.032 LSB (fast).
+bit's set-up with THS stepped, at the three corners; worst residue 0.032 LSB (fast; selftest
+at commit 073a607's circuits), 0.030 LSB in the CI run of commit 5de6332.
 
 F19. self-test, DR3's dip: with bit 7 set up on one edge, TB's 128 uA discharged TB's few
 hundred fF before the diode on TA (tens of pF) reached 128 uA: TB at 8..29 mV for 100..200 ns,
 the test switch and cascode out of saturation. Fix: a 3-cycle lead-in, TA's side (bits 6..0,
-TT, THS) on before bit 7 reaches TB; TB now stays at 1.60 V or more at slow. The sequence
+TT, THS) on before bit 7 reaches TB; TB now stays at 1.60 V or more at slow (CI run of commit
+5de6332). The sequence
 takes 237 cycles (DR7: at most 240).
 
 F20. st_comp, a shorter equaliser pulse (tried, not adopted): halving the pulse (delay
@@ -204,12 +207,15 @@ figure there. Fix: 0 V monitors vmta and vmtb at the top level. The first form o
 `save i(xdut.vmta)`, was dropped by ngspice without an error (the flattened name is
 v.xdut.vmta) and the next `let` failed; it reads i(v.xdut.vmta) and i(v.xdut.vmtb).
 
-F22. st_threshold with mismatch (DR8): in ten fixed-seed samples at typical, sample 10 read
+F22. st_threshold with mismatch (DR8): in ten fixed-seed samples at typical (`signoff sim ...
+st_threshold --corner typ --samples 10`, schematic, commit 07cc65e's circuits), sample 10 read
 "no figure, the strobe disagrees" at bit 5 (d0 1.5 uA, computed trip 1.4698 uA, 0.03 LSB
 apart): the trips assumed that the comparator decides at V_d = 0, but its preamp and latch
 offset reaches -4.4..+2.1 mV with mismatch. Fix: the bench measures the offset Vos on a
 staircase of bit 0's high compare in the same transient (same mismatch draw) and counts it in
-every trip and strobe check; all ten samples then give figures within 1.42..1.65 LSB.
+every trip and strobe check; all ten samples then give figures within 1.42..1.65 LSB (the
+helper's run on the drawn ladder, before commit 47e2713; 1.42..1.63 LSB in the CI run of
+commit 2cb2874).
 
 F23. st_threshold's first staircase, its levels fixed in uA, flipped at level 2 of 18 at slow
 (1.39 uA) and 15 of 18 at fast (1.63 uA): the trip is the 3/8 ITH sink, which follows the LSB
@@ -223,7 +229,7 @@ trtol; the crossings set 100, and both cases run through (docs/corners.md).
 
 F25. st_threshold at ff 3.6 V -40 C (a crossing, docs/corners.md): 'timestep too small' 0.3 ns
 into an STB falling edge, the comparator's latch releasing (at 18.6 us in the bench of commit
-1d690a9, at 1.4 us in the bench with its offset staircase). Tried, each stopping at the same
+1d690a9, at 1.4 us in the bench with its offset staircase, commit 2cb2874). Tried, each stopping at the same
 instant: trtol 7 with a 100 ns largest step; no KLU; abstol 1e-13 with gmin 1e-15; gear of
 order 2; trtol 1. Cause not found; open (signoff/pending). The whole self-test loop runs through at
 that case (unfaulted part: no flag, worst residue 0.010 LSB).
