@@ -136,14 +136,20 @@ pex: layout netlists
 layout-png: layout
 	$(KLAYOUT) -r layout/png.py
 
-# What .ci/run calls: build everything, run the measurement scripts' tests (tests/run_tests.py,
-# Python's unittest), then the project's sign-off: the drawn ladder_core alone (drc, lvs, pex and
-# its split row), then the whole macro, whose rows simulate that extracted ladder. All three run;
-# the target fails if any fails.
+# What .ci/run calls: build everything, then the measurement scripts' tests (tests/run_tests.py,
+# Python's unittest) and the project's sign-off: the drawn ladder_core alone (drc, lvs, pex and its
+# split row) and the whole macro, whose rows simulate that extracted ladder. The script tests and
+# ladder_core's sign-off (a few minutes, on one or two cores) run beside the macro's (about half
+# an hour on eight): their logs, in build/test, are printed after it. All three run; the target
+# fails if any fails.
 test: deps netlists rtl model pex
-	@status=0; $(PYTHON) tests/run_tests.py || status=$$?; \
-	  signoff run signoff/ladder_core.toml || status=$$?; \
-	  signoff run $(CONFIG) || status=$$?; exit $$status
+	@mkdir -p build/test; status=0; \
+	  $(PYTHON) tests/run_tests.py > build/test/unit.log 2>&1 & unit=$$!; \
+	  signoff run signoff/ladder_core.toml > build/test/ladder_core.log 2>&1 & ladder=$$!; \
+	  signoff run $(CONFIG) || status=$$?; \
+	  wait $$unit || status=1; echo "== tests/run_tests.py (build/test/unit.log)"; cat build/test/unit.log; \
+	  wait $$ladder || status=1; echo "== signoff run signoff/ladder_core.toml (build/test/ladder_core.log)"; \
+	  cat build/test/ladder_core.log; exit $$status
 
 # The measurement scripts' tests alone (about a minute).
 unit: deps

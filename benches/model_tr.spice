@@ -37,21 +37,25 @@ bd1 iD1 0 V = V(g1) * V(DVDD)
 bd0 iD0 0 V = V(g0) * V(DVDD)
 .csparam vdd_run = {vdd}
 .csparam dvdd_run = {dvdd}
-.options method=gear reltol=1e-4 trtol=1000 klu rshunt=1e12
+* Newton's tolerance in the count as the dnl bench's: reltol 1e-3 at typ and fast, 1e-4 where
+* trtol is lower; the operating points below difference currents (the output resistance, the
+* supply gain) and all run at 1e-4.
+.options method=gear reltol=1e-3 trtol=1000 klu rshunt=1e12
 .control
 if vdd_run < 3.15
-  option trtol=300
-  echo "slow corner: trtol 300 (as the dnl bench)"
+  option trtol=300 reltol=1e-4
+  echo "slow corner: trtol 300, reltol 1e-4 (as the dnl bench)"
 end
 if $?dnl_trtol
-  option trtol=$dnl_trtol
-  echo "trtol $dnl_trtol (the configuration's dnl_trtol)"
+  option trtol=$dnl_trtol reltol=1e-4
+  echo "trtol $dnl_trtol (the configuration's dnl_trtol), reltol 1e-4"
 end
 set wr_singlescale
 set wr_vecnames
 save v(OUTP) v(OUTN) v(AVDD) i(v.xdut.vmop) i(v.xdut.vmon) i(v.xdut.vmta)
 tran 10n 25.6u
 wrdata model_tr_wave.txt v(OUTP) v(OUTN) i(v.xdut.vmop) i(v.xdut.vmon)
+option reltol=1e-4
 * -- code 255
 alter vg7 dc=1
 alter vg6 dc=1

@@ -96,16 +96,22 @@ ifault3 xdut.xlad.Y0 0 dc {fault_case == 3 ? 3e-6 : 0}
 * fault_case as a node, so that the figures are read for the case that was simulated
 vfcase fcase 0 {fault_case}
 
-* reltol 1e-3 and trtol 1 (ngspice's own choice with XSPICE devices). Scratch runs at typ,
-* fault_case 2: reltol 1e-4 with trtol 7 gave the same settled values to 0.01 mV and residues
-* within 0.04 LSB (the strobes move by up to 10 ns with the sine clock), in 10 % more time;
-* reltol 1e-3 with `set xtrtol=7` (trtol back to 7) took a third fewer time points
-* but stopped with 'timestep too small' at 26.28 us, as TB recovered from its dip at the MSB's
-* configuration (the unfaulted run and fault_case 1 ran through).
+* reltol 1e-3 and trtol 7: ngspice takes trtol 1 with XSPICE devices unless xtrtol sets it
+* (below). Scratch runs at typ, fault_case 2: reltol 1e-4 with trtol 7 gave the same settled
+* values to 0.01 mV and residues within 0.04 LSB (the strobes move by up to 10 ns with the sine
+* clock), in 10 % more time. Against trtol 1, xtrtol 7 takes a third fewer time points: the
+* 15 runs of typ, slow and fast (unfaulted, fault cases 1..3, the wake-up case) raised the
+* flags they had raised at trtol 1, in the same 237 cycles; residue_lsb moved by 0.0005 LSB at
+* typ and by 0.0011 LSB or less at slow and fast (against the CI run of commit e18ca73, whose
+* sw_drv had one more device), ref_drift_lsb by 0.00003; TA - TB at the strobes of fault_case 1
+* at typ by 0.2 mV or less. (With the fault cases run to 60 us, fault_case
+* 2 at typ once stopped with 'timestep too small' at 26.28 us, in the settled references, as TB
+* recovered from its dip at the MSB's configuration; the fault cases now end at 26.2 us.)
 * KLU with rshunt=1e12 (1 pS from each node to ground): docs/failures.md, F3
 .options method=gear reltol=1e-3 klu rshunt=1e12
 .csparam tstop={shift + (fault_case == 0 ? 60.2e-6 : 26.2e-6)}
 .control
+set xtrtol=7
 save v(AVDD) v(DVDD) v(DONE) v(STB) v(THS) v(iTHS) v(iTT) v(CMP) v(xdut.ta) v(xdut.tb) v(fcase)
 + v(FLAG7) v(FLAG6) v(FLAG5) v(FLAG4) v(FLAG3) v(FLAG2) v(FLAG1) v(FLAG0)
 * to the end of the settled references (p16 = 60.1 us) on the unfaulted part; a fault case stops

@@ -457,3 +457,27 @@ kind); reverted. Fix: the wake bench takes its operating point at code 0 and set
 0.5 us, still in power-down, before EN rises at 2 us (wake 9.566, 10.64, 10.261 us at typ, slow,
 fast; `signoff sim signoff/blom_ladder.toml wake --corner C` on the circuits of commit 408727f).
 The rail's level in power-down draws no current either way (the header is off).
+
+F50. CI's run budget (42 min and 261..270 CPU-minutes on 8 cores against about 30 and 200).
+Where the time goes: ngspice's device loads take 85 % of a whole-macro run, nearly all of it in
+the PSP model (perf, dnl bench at typ), and a dnl run spends 80 % of its Newton iterations at
+the 255 code edges (about 16 time points and 90 iterations each). Attempts, each run with
+`signoff sim signoff/blom_ladder.toml BENCH --corner C` on scratch copies or the working tree:
+1. The dnl bench as a DC sweep of the code (one operating point a code from the one before):
+   each point fell back to gmin stepping, 125,730 iterations for four codes; dropped.
+2. Code inputs ramped over 5 ns instead of 1 ns (the first step after the ramp's start is a
+   tenth of it): 20 % fewer iterations and values within 0.0003 LSB over codes 0..31, but 19 of
+   the 31 dnl runs then stopped with 'timestep too small' (node vref, as in F48); ramps of 10 ns
+   and more, and smooth breakpoint-free ramps, stopped at the first edges; dropped.
+3. Holding each code 40 or 25 ns instead of 100: 11 and 16 % fewer iterations, but bit 7's
+   edge settles with a time constant of about 6 ns from a 0.15 LSB error at 40 ns; dropped.
+4. Kept: reltol 1e-3 in the dnl bench and the model bench's count at typ and fast (17 % fewer
+   iterations, figures within 0.001 LSB of those at 1e-4; at slow, 2 of 10 samples stopped with
+   'timestep too small', so slow keeps 1e-4); trtol 7 for the self-test's XSPICE runs in place
+   of ngspice's 1 (a third fewer time points, the same flags and cycles at every corner,
+   residues within 0.0011 LSB); the script tests and ladder_core's sign-off beside the macro's
+   in `make test`.
+5. st_threshold at trtol 50 (24 % fewer iterations, figures within 0.009 LSB at typ) stopped
+   with 'timestep too small' in typical sample 2 and at slow; trtol 100 moved figures by up to
+   0.025 LSB; both dropped, trtol stays 20.
+The figures of the CI run that follows these changes are in signoff/pending (ci_run_budget).
