@@ -116,9 +116,13 @@ seq_flow:
 
 # The drawn ladder_core: layout/ladder_core.py places the kit's PCells in KLayout and writes
 # build/gds/ladder_core.gds (not committed); signoff/ladder_core.toml checks it (drc, lvs, pex),
-# and the benches simulate its extraction (make pex).
+# and the benches simulate its extraction (make pex). Both are rebuilt when what they are made from
+# changes, so `make test` after `make dnl` does not draw and extract the ladder again.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) klayout -zz
-layout:
+GDS      := build/gds/ladder_core.gds
+layout: $(GDS)
+
+$(GDS): layout/ladder_core.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/ladder_core.py
 
@@ -127,10 +131,13 @@ layout:
 # schematic draws it (the benches' run time; its header says why). signoff/blom_ladder.toml
 # simulates build/pex/ladder_core.spice (its `extracted` key); signoff/ladder_core.toml keeps
 # Magic's own netlist for its pex check and its split row.
-pex: layout netlists
+PEX      := build/pex/ladder_core.spice
+pex: $(PEX)
+
+$(PEX): $(GDS) build/netlist/ladder_core.spice layout/join_fingers.py signoff/ladder_core.toml
 	signoff extract signoff/ladder_core.toml > build/gds/extract.log 2>&1 || { cat build/gds/extract.log; exit 1; }
 	@mkdir -p build/pex
-	$(PYTHON) layout/join_fingers.py build/extracted/ladder_core.spice build/pex/ladder_core.spice
+	$(PYTHON) layout/join_fingers.py build/extracted/ladder_core.spice $@
 
 # docs/ladder_core.png, the picture of the drawn array (layout/png.py, KLayout's LayoutView), committed.
 layout-png: layout

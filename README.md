@@ -121,8 +121,8 @@ matplotlib only by `make plots`).
 
     make dnl            # INL and DNL of all 256 codes at the typical corner (CORNER=slow|fast)
     make test           # what CI runs: netlists, RTL, the model, the drawn ladder_core and its
-                        # extraction, the measurement scripts' tests, then signoff run
-                        # signoff/ladder_core.toml and signoff/blom_ladder.toml
+                        # extraction, then signoff run signoff/blom_ladder.toml with the
+                        # measurement scripts' tests and signoff/ladder_core.toml beside it
 
 Both do their own set-up from a fresh clone (netlists from the schematics, the sequencer for
 co-simulation, the compiled model, the ladder's layout and extraction, the Python packages).
@@ -140,7 +140,8 @@ datasheet's plots (docs/plots.py, from fresh runs of the dnl, step and yield ben
 
 Sign-off: `signoff run signoff/ladder_core.toml` (the drawn ladder_core: DRC, LVS,
 extraction, its split row) and `signoff run signoff/blom_ladder.toml` (every row of the
-macro), both run by `make test`. The last line of each is its verdict: only SIGNOFF PASS is
+macro), both run by `make test` (ladder_core's log, and the script tests', are printed after the
+macro's, from build/test). The last line of each is its verdict: only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The corner
 crossings outside the locked corners are run by hand (signoff/crossings.toml, docs/corners.md).
 

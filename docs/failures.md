@@ -479,5 +479,11 @@ the 255 code edges (about 16 time points and 90 iterations each). Attempts, each
    in `make test`.
 5. st_threshold at trtol 50 (24 % fewer iterations, figures within 0.009 LSB at typ) stopped
    with 'timestep too small' in typical sample 2 and at slow; trtol 100 moved figures by up to
-   0.025 LSB; both dropped, trtol stays 20.
-The figures of the CI run that follows these changes are in signoff/pending (ci_run_budget).
+   0.025 LSB; both dropped, trtol stays 20. The dnl bench at slow with reltol 1e-3 and trtol 30
+   (the same truncation tolerance as 1e-4 and 300) took the same time, 189..200 s a run on 8
+   busy cores; dropped.
+With 4 kept, the CI run of commit d527900 took 31.0 minutes and 198 CPU-minutes (from 42.6 and
+270): CPU within the budget, the wall clock a minute over. Then `make dnl` in CI moved beside
+`make test`, on a pristine copy of the checkout made before anything is built (2.3 minutes
+of serial wall clock), and the ladder's layout and extraction became file targets, rebuilt
+only when what they are made from changes.
