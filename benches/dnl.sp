@@ -43,11 +43,13 @@ bd2 iD2 0 V = V(g2) * V(DVDD)
 bd1 iD1 0 V = V(g1) * V(DVDD)
 bd0 iD0 0 V = V(g0) * V(DVDD)
 * At the slow corner (AVDD 3.0 V, ss, -40 C; read from vdd) the truncation-error estimate
-* limits the step again (trtol 300): with trtol 1000, 7 of 10 mismatch samples there stopped
+* limits the step again (trtol 600): with trtol 1000, 7 of 10 mismatch samples there stopped
 * with 'timestep too small' at an input edge; with trtol 100 or 7 none did, and the figures
 * of the two agree within 0.0003 LSB (F3). On the drawn ladder, trtol 300 ran all ten samples
 * through in 3.4..4.3 min against 6.4..7.5 min at trtol 100, with figures within 0.0002 LSB
-* of those (F27).
+* of those (F27). trtol 600 (`signoff sim signoff/blom_ladder.toml dnl --corner slow`) ran the
+* ten samples and the nominal run through in 14 % less time than 300, each sample's figures
+* equal to 0.0001 LSB to those at 300 in the CI run of commit 756b739.
 * The crossings outside the locked corners stopped the same way at ss 3.3 V 27 C and at ff
 * 3.6 V -40 C (docs/corners.md): their configuration (signoff/crossings.toml) sets the
 * variable dnl_trtol, which takes the place of the rule above.
@@ -61,8 +63,8 @@ bd0 iD0 0 V = V(g0) * V(DVDD)
 .options method=gear reltol=1e-3 trtol=1000 klu rshunt=1e11
 .control
 if vdd_run < 3.15
-  option trtol=300 reltol=1e-4
-  echo "slow corner: trtol 300, reltol 1e-4"
+  option trtol=600 reltol=1e-4
+  echo "slow corner: trtol 600, reltol 1e-4"
 end
 if $?dnl_trtol
   option trtol=$dnl_trtol reltol=1e-4

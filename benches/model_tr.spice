@@ -43,8 +43,8 @@ bd0 iD0 0 V = V(g0) * V(DVDD)
 .options method=gear reltol=1e-3 trtol=1000 klu rshunt=1e12
 .control
 if vdd_run < 3.15
-  option trtol=300 reltol=1e-4
-  echo "slow corner: trtol 300, reltol 1e-4 (as the dnl bench)"
+  option trtol=600 reltol=1e-4
+  echo "slow corner: trtol 600, reltol 1e-4 (as the dnl bench)"
 end
 if $?dnl_trtol
   option trtol=$dnl_trtol reltol=1e-4

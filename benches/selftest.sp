@@ -39,10 +39,13 @@ vd0 iD0 0 {dvdd}
 
 * clock: a 10 MHz sine about half DVDD, rising through it at 25 ns + k 100 ns. A sine sets no
 * breakpoints (a pulse's edges force short steps at every edge); the sequencer sees each edge at
-* the first time point past the crossing, within the 10 ns largest step. (A digital XSPICE
-* d_osc clock with a 50 ns largest step took half the time points at typ, its residues within
-* 0.04 LSB of these, but at slow Icarus stopped on a time reversal: an analog step was taken
-* back after the co-simulation had moved on.)
+* the first time point past the crossing, within the 20 ns largest step. Against a 10 ns step,
+* 20 ns takes 25..32 % fewer time points; in the 15 runs at typ, slow and fast the flags and
+* cycles were the same, the lowest TB within 4 mV and residue_lsb within 0.0009 LSB (the CI run
+* of commit 756b739 against `signoff sim signoff/blom_ladder.toml selftest --corner C`). (A
+* digital XSPICE d_osc clock with a 50 ns largest step took half the time points at typ, its
+* residues within 0.04 LSB of these, but at slow Icarus stopped on a time reversal: an analog
+* step was taken back after the co-simulation had moved on.)
 vclk CLK 0 sin({dvdd/2} {dvdd/2} 10MEG 0 0 -90)
 * reset released at 131 ns; START high from 262 ns to 663 ns (asynchronous to the clock, 37 ns
 * after an edge as in the RTL bench: the edge at 325 ns samples it first)
@@ -117,9 +120,9 @@ save v(AVDD) v(DVDD) v(DONE) v(STB) v(THS) v(iTHS) v(iTT) v(CMP) v(xdut.ta) v(xd
 * to the end of the settled references (p16 = 60.1 us) on the unfaulted part; a fault case stops
 * at 26.2 us, just after t2 (its residues are not the design review's figure, DR4, and the
 * settled references were 57 % of its run: the CI run budget). A sequence longer than 256 cycles
-* has no DONE before t2, and benches/selftest.py then fails the run. Largest step 10 ns (see
+* has no DONE before t2, and benches/selftest.py then fails the run. Largest step 20 ns (see
 * the clock).
-tran 10n $&tstop
+tran 10n $&tstop 0 20n
 * one time column, and the vectors' names on the first line
 set wr_singlescale
 set wr_vecnames

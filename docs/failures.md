@@ -486,4 +486,10 @@ With 4 kept, the CI run of commit d527900 took 31.0 minutes and 198 CPU-minutes 
 270): CPU within the budget, the wall clock a minute over. Then `make dnl` in CI moved beside
 `make test`, on a pristine copy of the checkout made before anything is built (2.3 minutes
 of serial wall clock), and the ladder's layout and extraction became file targets, rebuilt
-only when what they are made from changes.
+only when what they are made from changes: the CI run of commit 756b739 took 30.3 minutes and
+204 CPU-minutes (its runs about 3 % slower than the run before, the copy's build added). Then
+kept as well: trtol 600 in place of 300 for the dnl and model counts at slow (14 % less time, the
+ten samples' figures equal to 0.0001 LSB), a 20 ns largest step in the selftest bench in place
+of 10 ns (25..32 % fewer time points; the same flags and cycles at every corner, residues within
+0.0009 LSB), and the project's rows with the longest new runs first in signoff/blom_ladder.toml
+(signoff starts runs in the rows' order).
