@@ -10,7 +10,7 @@ compares every bit with the sum of its lower bits and the terminating unit, agai
 
 Status: the whole DAC at transistor level with its power-down mode (pin EN), its Verilog-A
 model, the self-test sequencer's RTL bench and OpenROAD flow, tested measurement scripts
-(tests/), and a datasheet (docs/datasheet.md). Not signed off as a whole: ladder_core's area goal is open (signoff/ladder_core.toml: SIGNOFF OPEN), CI's run budget is exceeded, and the last whole run (below), of a commit whose one added device in sw_drv has since been taken out, lost one dnl run and one model run to the simulator (docs/failures.md F49).
+(tests/), and a datasheet (docs/datasheet.md). Not signed off as a whole: ladder_core's area goal is open (signoff/ladder_core.toml: SIGNOFF OPEN); the macro's own configuration passed in the last whole run (below), whose run time is over CI's budget.
 ladder_core is drawn (a common-centroid array, layout/ladder_core.py), clean in DRC and LVS, and
 every row of the macro simulates its extraction; the other blocks are schematics with estimated
 wire loads. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
@@ -46,56 +46,51 @@ PCells; picture `make layout-png`):
 
 ## Results
 
-All figures below come from one run, `.ci/run` (it runs `make dnl`, then `make test`: the
-measurement scripts' tests, `signoff run signoff/ladder_core.toml`, then `signoff run
-signoff/blom_ladder.toml`) on a clean clone of commit e18ca73, 2026-12-23, at the corners typ,
-slow and fast (dnl and inl with 10 mismatch samples a corner, the trip points with mismatch on
-5 and the model's gap on 3 typical samples). Every transistor row ran on the drawn ladder_core's
-extraction (fingers joined) with the other blocks as schematics ("met on the schematic" in
-signoff's words). The run took 42.6 minutes on 8 cores and 270 CPU-minutes of user and system
-time, over the budget of about 200 (open: signoff/pending ci_run_budget). Verdicts: blom_ladder
-SIGNOFF FAIL: dnl fast sample 3 and model typ sample 3 stopped with 'timestep too small' at
-12.80 us, so rows dnl, inl and model_dnl_mismatch gave no figure; every other row, the lock and
-the three planted faults passed. That commit carried MDG in sw_drv (F49), which drew other
-mismatch values; the submitted circuits are again those of commit 408727f, whose CI run met
-every row but the wake bench at slow (its power-down operating point at code 255), and the wake
-bench now starts at code 0 (F49): wake 9.566 (typ), 10.64 (slow), 10.261 us (fast) by `signoff
-sim signoff/blom_ladder.toml wake --corner C` on the submitted commit. ladder_core SIGNOFF OPEN
-(drc, lvs, pex, its row and its planted layout fault passed; its area goal is open).
-The measurement scripts' tests: 196 passed, 0 failed. Only SIGNOFF PASS on both configurations
-would sign the macro off.
+All figures below come from one run, `.ci/run` (it runs `make test`: `signoff run
+signoff/blom_ladder.toml` with the measurement scripts' tests and `signoff run
+signoff/ladder_core.toml` beside it; and `make dnl` beside that on a pristine copy of the
+checkout) on a clean clone of commit f6650db, 2026-12-23, with an empty HOME, at the corners
+typ, slow and fast (dnl and inl with 10 mismatch samples a corner, the trip points with mismatch
+on 5 and the model's gap on 3 typical samples). Every transistor row ran on the drawn
+ladder_core's extraction (fingers joined) with the other blocks as schematics ("met on the
+schematic" in signoff's words). The run took 31.3 minutes on 8 cores and 218 CPU-minutes of user
+and system time, over the budget of about 30 minutes and 200 CPU-minutes (open: signoff/pending
+ci_run_budget). Verdicts: blom_ladder SIGNOFF PASS: every row, the lock and the three planted
+faults passed; ladder_core SIGNOFF OPEN (drc, lvs, pex, its row and its planted layout fault
+passed; its area goal is open). The measurement scripts' tests: 196 passed, 0 failed. Only
+SIGNOFF PASS on both configurations would sign the macro off.
 
 | Row | Quantity | Limit | Worst (where) | Range over the run | Status |
 |---|---|---|---|---|---|
-| dnl | largest \|DNL\|, 10 mismatch samples a corner | <= 0.9 LSB | no figure: one run stopped (docs/failures.md F49) | - | not measured in this run |
-| dnl_typ | largest \|DNL\|, nominal devices | <= 0.9 LSB | 0.137 LSB (typ) | - | met |
-| inl | largest \|INL\|, endpoint fit, 10 samples a corner | <= 1 LSB | no figure: one run stopped (docs/failures.md F49) | - | not measured in this run |
+| dnl | largest \|DNL\|, 10 mismatch samples a corner | <= 0.9 LSB | 0.4522 LSB (fast sample 9) | 0.0638 .. 0.4522 | met |
+| dnl_typ | largest \|DNL\|, nominal devices | <= 0.9 LSB | 0.1371 LSB (typ) | - | met |
+| inl | largest \|INL\|, endpoint fit, 10 samples a corner | <= 1 LSB | 0.2639 LSB (slow sample 9) | 0.0572 .. 0.2639 | met |
 | typ_inl | largest \|INL\|, nominal (project row) | <= 1 LSB | 0.1161 LSB (typ) | - | met |
-| dnl_mid_sigma | sigma of DNL at 127 -> 128, 10 typical samples (project row, DR5) | <= 0.2 LSB | 0.14966 LSB (typ, sigma of 10 samples) | - | met |
+| dnl_mid_sigma | sigma of DNL at 127 -> 128, 10 typical samples (project row, DR5) | <= 0.2 LSB | 0.14964 LSB (typ, sigma of 10 samples) | - | met |
 | ladder_split | largest 2^k x split error of stage k (project row) | <= 0.25 LSB | 0.16987 LSB (fast) | 0.12899 .. 0.16987 | met |
 | span | Vp - Vn, code 255 less code 0 | >= 0.9894 and <= 1.0506 V | 1.0191 V (fast) | 1.0191 .. 1.0194 | met |
 | settle | 127 -> 128 within 2 mV, real edges | <= 500 ns | 3.55 ns (fast) | 2.77 .. 3.55 | met |
-| glitch | 127 -> 128 glitch impulse (stretch) | <= 10 pV*s | 7.408 pV*s (fast) | 5.122 .. 7.408 | met |
+| glitch | 127 -> 128 glitch impulse (stretch) | <= 10 pV*s | 7.41 pV*s (fast) | 5.122 .. 7.41 | met |
 | psrr_avdd | Vp - Vn p-p, 100 mV p-p 1 MHz on AVDD, code 255 | <= 2 mV | 0.087066 mV (slow) | 0.063211 .. 0.087066 | met |
-| psrr_dvdd | Vp - Vn p-p, 100 mV p-p 10 MHz on DVDD | <= 2 mV | 4.8391e-05 mV (slow) | 3.7078e-05 .. 4.8391e-05 | met |
-| psrr_dvss | Vp - Vn p-p, 100 mV p-p 10 MHz on DVSS against AVSS (project row, R5) | <= 2 mV | 4.4525e-05 mV (slow) | 3.0599e-05 .. 4.4525e-05 | met |
+| psrr_dvdd | Vp - Vn p-p, 100 mV p-p 10 MHz on DVDD | <= 2 mV | 4.9003e-05 mV (slow) | 3.7881e-05 .. 4.9003e-05 | met |
+| psrr_dvss | Vp - Vn p-p, 100 mV p-p 10 MHz on DVSS against AVSS (project row, R5) | <= 2 mV | 4.5815e-05 mV (slow) | 3.2385e-05 .. 4.5815e-05 | met |
 | stability | smallest phase margin, every loop | >= 60 deg | 70.855 deg (typ) | 70.855 .. 71.699 | met |
-| startup | 5 us AVDD ramp until IREF, IBIAS, ITH within 1 % | <= 20 us | 15.817 us (slow) | 15.324 .. 15.817 | met |
+| startup | 5 us AVDD ramp until IREF, IBIAS, ITH within 1 % | <= 20 us | 15.8 us (slow) | 15.303 .. 15.8 | met |
 | iavdd | AVDD current, averaged, code moving | <= 1.2 mA | 0.45914 mA (typ) | - | met |
-| pd_iavdd | AVDD current, EN low (project row, DR15) | <= 1 uA | 0.023947 uA (fast) | 0.0036974 .. 0.023947 | met |
-| pd_idvdd | the macro's DVDD current, EN low (project row, DR18) | <= 0.1 uA | 0.0031492 uA (fast) | 0.0001151 .. 0.0031492 | met |
-| wake | EN's rise to Vp - Vn at code 255 within 0.5 LSB (project row, DR17) | <= 20 us | 10.64 us (slow) | 9.565 .. 10.64 | met |
+| pd_iavdd | AVDD current, EN low (project row, DR15) | <= 1 uA | 0.023915 uA (fast) | 0.0036704 .. 0.023915 | met |
+| pd_idvdd | the macro's DVDD current, EN low (project row, DR18) | <= 0.1 uA | 0.0030932 uA (fast) | 0.0001151 .. 0.0030932 | met |
+| wake | EN's rise to Vp - Vn at code 255 within 0.5 LSB (project row, DR17) | <= 20 us | 10.64 us (slow) | 9.566 .. 10.64 | met |
 | st_threshold_high | self-test high trip | >= 1 and <= 2 LSB | 1.547 LSB (typ) | 1.534 .. 1.547 | met |
 | st_threshold_low | self-test low trip (magnitude) | >= 1 and <= 2 LSB | 1.5512 LSB (slow) | 1.5269 .. 1.5512 | met |
-| st_threshold_high_mismatch | high trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.641 LSB (typ sample 2) | 1.4051 .. 1.641 | met |
-| st_threshold_low_mismatch | low trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.6598 LSB (typ sample 3) | 1.4095 .. 1.6598 | met |
+| st_threshold_high_mismatch | high trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.6695 LSB (typ sample 4) | 1.5322 .. 1.6695 | met |
+| st_threshold_low_mismatch | low trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.5806 LSB (typ sample 3) | 1.4254 .. 1.5806 | met |
 | st_clean | flags on an unfaulted part | <= 0 flags | 0 flags (typ) | - | met |
 | st_fault | the faulted bit's flag, fault cases 1..3 | >= 1 flag | 1 flag (typ fault_case=1) | - | met |
 | st_cycles | cycles from START to DONE at 10 MHz | <= 256 cycles | 237 cycles (typ) | - | met |
 | st_fault_wake | fault case 2 flagged after a wake-up (project row, DR19) | >= 1 flag | 1 flag (typ fault_case=2 wake=1) | - | met |
 | st_cycles_wake | its cycles | <= 256 cycles | 237 cycles (typ fault_case=2 wake=1) | - | met |
 | model_dnl | \|model's largest \|DNL\| - transistors'\|, nominal | <= 0.2 LSB | 0.0052 LSB (fast) | 0.0005 .. 0.0052 | met |
-| model_dnl_mismatch | the same, 3 typical samples (project row, DR9) | <= 0.2 LSB | no figure: one run stopped (docs/failures.md F49) | - | not measured in this run |
+| model_dnl_mismatch | the same, 3 typical samples (project row, DR9) | <= 0.2 LSB | 0.001 LSB (typ sample 1) | 0.0005 .. 0.001 | met |
 | model_dnl_worst | the model's largest \|DNL\| (project row) | <= 0.9 LSB | 0.1372 LSB (typ) | - | met |
 | inl_yield | 200 model seeds within 1 LSB of INL (stretch) | >= 95 % | 100 % (typ) | - | met |
 | selftest_model | failed runs of the sequence on the model (project row) | <= 0 runs | 0 runs (typ) | - | met |

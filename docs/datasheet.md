@@ -79,8 +79,8 @@ TA[7:0], TB[7:0], TT, THS, STB, FLAG[7:0], DONE out, every output from a flip-fl
 | DVDD | 1.08 | 1.2 | 1.32 | V | corners slow / typ / fast |
 | temperature | -40 | 27 | 105 | C | corners slow / typ / fast |
 | VREF | | 0.6 | | V | |
-| AVDD current | | 0.45914 | 1.2 | mA | row iavdd, typ, code moving (CI run of commit e18ca73) |
-| AVDD current, EN low | | 4.15 nA | 1 uA | | row pd_iavdd (CI run of commit e18ca73) |
+| AVDD current | | 0.45914 | 1.2 | mA | row iavdd, typ, code moving (CI run of commit f6650db) |
+| AVDD current, EN low | | 4.12 nA | 1 uA | | row pd_iavdd (CI run of commit f6650db) |
 | DVDD current | | 0 (static) | | | the input buffers' edges only |
 | sequencer clock | | 10 | | MHz | st_seq, timed at 100 ns |
 
@@ -108,9 +108,9 @@ then the ladder's gate line (about 300 pF) charged by the 32 uA reference (desig
 
 | quantity | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| AVDD current, EN low | 4.15 nA | 3.7 nA | 23.9 nA | 1 uA | supply bench, CI run of commit e18ca73 |
-| the macro's DVDD current, EN low | 0.132 nA | 0.115 nA | 3.15 nA | 0.1 uA | supply bench, CI run of commit e18ca73 |
-| wake-up, EN's rise to code 255 within 0.5 LSB | 9.56 us | 10.6 us | 10.3 us | 20 us | wake bench, CI run of commit e18ca73 |
+| AVDD current, EN low | 4.12 nA | 3.67 nA | 23.9 nA | 1 uA | supply bench, CI run of commit f6650db |
+| the macro's DVDD current, EN low | 0.132 nA | 0.115 nA | 3.09 nA | 0.1 uA | supply bench, CI run of commit f6650db |
+| wake-up, EN's rise to code 255 within 0.5 LSB | 9.57 us | 10.6 us | 10.3 us | 20 us | wake bench, CI run of commit f6650db |
 | Vp - Vn in power-down | 0 | 0 | 0 | - | wake bench |
 
 No boost of the gate line was needed: the reference charges it within the budget at every corner.
@@ -118,8 +118,9 @@ No boost of the gate line was needed: the reference charges it within the budget
 ## Results
 
 Every row of the specification and of the project, from one run: `.ci/run` on a clean clone of
-commit e18ca73 (2026-12-23), which runs `make dnl`, then `make test`: the measurement scripts'
-tests, `signoff run signoff/ladder_core.toml`, then `signoff run signoff/blom_ladder.toml`.
+commit f6650db (2026-12-23), which runs `make test` (`signoff run signoff/blom_ladder.toml`, with
+the measurement scripts' tests and `signoff run signoff/ladder_core.toml` beside it) and `make
+dnl` on a pristine copy of the checkout.
 Corners: typ (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C), fast (ff,
 3.6 V, 1.32 V, 105 C). "Worst" is the figure nearest its limit over the corners and samples that
 the row runs; the macro's rows simulate the drawn ladder_core's extraction with the other blocks
@@ -127,35 +128,35 @@ as schematics. The run's own table is build/signoff/blom_ladder/spec/table.md.
 
 | Row | Quantity | Limit | Worst (where) | Range over the run | Status |
 |---|---|---|---|---|---|
-| dnl | largest \|DNL\|, 10 mismatch samples a corner | <= 0.9 LSB | no figure: one run stopped (docs/failures.md F49) | - | not measured in this run |
-| dnl_typ | largest \|DNL\|, nominal devices | <= 0.9 LSB | 0.137 LSB (typ) | - | met |
-| inl | largest \|INL\|, endpoint fit, 10 samples a corner | <= 1 LSB | no figure: one run stopped (docs/failures.md F49) | - | not measured in this run |
+| dnl | largest \|DNL\|, 10 mismatch samples a corner | <= 0.9 LSB | 0.4522 LSB (fast sample 9) | 0.0638 .. 0.4522 | met |
+| dnl_typ | largest \|DNL\|, nominal devices | <= 0.9 LSB | 0.1371 LSB (typ) | - | met |
+| inl | largest \|INL\|, endpoint fit, 10 samples a corner | <= 1 LSB | 0.2639 LSB (slow sample 9) | 0.0572 .. 0.2639 | met |
 | typ_inl | largest \|INL\|, nominal (project row) | <= 1 LSB | 0.1161 LSB (typ) | - | met |
-| dnl_mid_sigma | sigma of DNL at 127 -> 128, 10 typical samples (project row, DR5) | <= 0.2 LSB | 0.14966 LSB (typ, sigma of 10 samples) | - | met |
+| dnl_mid_sigma | sigma of DNL at 127 -> 128, 10 typical samples (project row, DR5) | <= 0.2 LSB | 0.14964 LSB (typ, sigma of 10 samples) | - | met |
 | ladder_split | largest 2^k x split error of stage k (project row) | <= 0.25 LSB | 0.16987 LSB (fast) | 0.12899 .. 0.16987 | met |
 | span | Vp - Vn, code 255 less code 0 | >= 0.9894 and <= 1.0506 V | 1.0191 V (fast) | 1.0191 .. 1.0194 | met |
 | settle | 127 -> 128 within 2 mV, real edges | <= 500 ns | 3.55 ns (fast) | 2.77 .. 3.55 | met |
-| glitch | 127 -> 128 glitch impulse (stretch) | <= 10 pV*s | 7.408 pV*s (fast) | 5.122 .. 7.408 | met |
+| glitch | 127 -> 128 glitch impulse (stretch) | <= 10 pV*s | 7.41 pV*s (fast) | 5.122 .. 7.41 | met |
 | psrr_avdd | Vp - Vn p-p, 100 mV p-p 1 MHz on AVDD, code 255 | <= 2 mV | 0.087066 mV (slow) | 0.063211 .. 0.087066 | met |
-| psrr_dvdd | Vp - Vn p-p, 100 mV p-p 10 MHz on DVDD | <= 2 mV | 4.8391e-05 mV (slow) | 3.7078e-05 .. 4.8391e-05 | met |
-| psrr_dvss | Vp - Vn p-p, 100 mV p-p 10 MHz on DVSS against AVSS (project row, R5) | <= 2 mV | 4.4525e-05 mV (slow) | 3.0599e-05 .. 4.4525e-05 | met |
+| psrr_dvdd | Vp - Vn p-p, 100 mV p-p 10 MHz on DVDD | <= 2 mV | 4.9003e-05 mV (slow) | 3.7881e-05 .. 4.9003e-05 | met |
+| psrr_dvss | Vp - Vn p-p, 100 mV p-p 10 MHz on DVSS against AVSS (project row, R5) | <= 2 mV | 4.5815e-05 mV (slow) | 3.2385e-05 .. 4.5815e-05 | met |
 | stability | smallest phase margin, every loop | >= 60 deg | 70.855 deg (typ) | 70.855 .. 71.699 | met |
-| startup | 5 us AVDD ramp until IREF, IBIAS, ITH within 1 % | <= 20 us | 15.817 us (slow) | 15.324 .. 15.817 | met |
+| startup | 5 us AVDD ramp until IREF, IBIAS, ITH within 1 % | <= 20 us | 15.8 us (slow) | 15.303 .. 15.8 | met |
 | iavdd | AVDD current, averaged, code moving | <= 1.2 mA | 0.45914 mA (typ) | - | met |
-| pd_iavdd | AVDD current, EN low (project row, DR15) | <= 1 uA | 0.023947 uA (fast) | 0.0036974 .. 0.023947 | met |
-| pd_idvdd | the macro's DVDD current, EN low (project row, DR18) | <= 0.1 uA | 0.0031492 uA (fast) | 0.0001151 .. 0.0031492 | met |
-| wake | EN's rise to Vp - Vn at code 255 within 0.5 LSB (project row, DR17) | <= 20 us | 10.64 us (slow) | 9.565 .. 10.64 | met |
+| pd_iavdd | AVDD current, EN low (project row, DR15) | <= 1 uA | 0.023915 uA (fast) | 0.0036704 .. 0.023915 | met |
+| pd_idvdd | the macro's DVDD current, EN low (project row, DR18) | <= 0.1 uA | 0.0030932 uA (fast) | 0.0001151 .. 0.0030932 | met |
+| wake | EN's rise to Vp - Vn at code 255 within 0.5 LSB (project row, DR17) | <= 20 us | 10.64 us (slow) | 9.566 .. 10.64 | met |
 | st_threshold_high | self-test high trip | >= 1 and <= 2 LSB | 1.547 LSB (typ) | 1.534 .. 1.547 | met |
 | st_threshold_low | self-test low trip (magnitude) | >= 1 and <= 2 LSB | 1.5512 LSB (slow) | 1.5269 .. 1.5512 | met |
-| st_threshold_high_mismatch | high trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.641 LSB (typ sample 2) | 1.4051 .. 1.641 | met |
-| st_threshold_low_mismatch | low trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.6598 LSB (typ sample 3) | 1.4095 .. 1.6598 | met |
+| st_threshold_high_mismatch | high trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.6695 LSB (typ sample 4) | 1.5322 .. 1.6695 | met |
+| st_threshold_low_mismatch | low trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.5806 LSB (typ sample 3) | 1.4254 .. 1.5806 | met |
 | st_clean | flags on an unfaulted part | <= 0 flags | 0 flags (typ) | - | met |
 | st_fault | the faulted bit's flag, fault cases 1..3 | >= 1 flag | 1 flag (typ fault_case=1) | - | met |
 | st_cycles | cycles from START to DONE at 10 MHz | <= 256 cycles | 237 cycles (typ) | - | met |
 | st_fault_wake | fault case 2 flagged after a wake-up (project row, DR19) | >= 1 flag | 1 flag (typ fault_case=2 wake=1) | - | met |
 | st_cycles_wake | its cycles | <= 256 cycles | 237 cycles (typ fault_case=2 wake=1) | - | met |
 | model_dnl | \|model's largest \|DNL\| - transistors'\|, nominal | <= 0.2 LSB | 0.0052 LSB (fast) | 0.0005 .. 0.0052 | met |
-| model_dnl_mismatch | the same, 3 typical samples (project row, DR9) | <= 0.2 LSB | no figure: one run stopped (docs/failures.md F49) | - | not measured in this run |
+| model_dnl_mismatch | the same, 3 typical samples (project row, DR9) | <= 0.2 LSB | 0.001 LSB (typ sample 1) | 0.0005 .. 0.001 | met |
 | model_dnl_worst | the model's largest \|DNL\| (project row) | <= 0.9 LSB | 0.1372 LSB (typ) | - | met |
 | inl_yield | 200 model seeds within 1 LSB of INL (stretch) | >= 95 % | 100 % (typ) | - | met |
 | selftest_model | failed runs of the sequence on the model (project row) | <= 0 runs | 0 runs (typ) | - | met |
@@ -169,8 +170,8 @@ as schematics. The run's own table is build/signoff/blom_ladder/spec/table.md.
 
 The yield run's spread (200 seeds of the model at typ, seeds 1..200; the legs' deviations
 drawn from the covariance of 40 copies of the drawn ladder_core): largest \|INL\| mean 0.130,
-sigma 0.042, worst 0.287 LSB; largest \|DNL\| mean 0.177, sigma 0.079, worst 0.541 LSB; 100 %
-of seeds within 1 LSB of INL and of DNL (`make yield` prints the same table).
+sigma 0.042, worst 0.287 LSB; largest \|DNL\| mean 0.176, sigma 0.079, worst 0.541 LSB; 100 %
+of seeds within 1 LSB of INL and 100 % of DNL (`make yield` prints the same table).
 
 ## The self-test's flags
 
@@ -255,16 +256,16 @@ way.
 ## Sign-off status
 
 Sign-off is the `signoff` command (its last line is the verdict; only SIGNOFF PASS is signed
-off). In the CI run of commit e18ca73: signoff/blom_ladder.toml, SIGNOFF FAIL (rows dnl, inl and
-model_dnl_mismatch each lost a run to 'timestep too small', F49; every other row, the locked
-limits and three planted faults passed); signoff/ladder_core.toml,
-SIGNOFF OPEN (drc, lvs, pex, its split row and a planted layout fault passed; its area goal,
-83,505 um2 against 80,000 um2, is open). The macro is not signed off as a whole. Open items, as
-signoff/pending lists them: ladder_core's area (4.4 % over after three layouts); the
-comparator's offset against the design review's budget (DR8; the trip rows with mismatch, which
-judge the whole trip, hold); st_threshold at the crossing ff 3.6 V -40 C stopping in the
-simulator; the loop breaks as leaf pins (DR16), which come with drawing vi_conv and cas_bias;
-st_threshold's strobes at bits 3..1; and CI's run budget (270 CPU-minutes against about 200).
+off). In the CI run of commit f6650db: signoff/blom_ladder.toml, SIGNOFF PASS (every row, the
+locked limits and three planted faults passed); signoff/ladder_core.toml, SIGNOFF OPEN (drc,
+lvs, pex, its split row and a planted layout fault passed; its area goal, 83,505 um2 against
+80,000 um2, is open). The macro is not signed off as a whole. Open items, as signoff/pending
+lists them: ladder_core's area (4.4 % over after three layouts); the comparator's offset against
+the design review's budget (DR8; the trip rows with mismatch, which judge the whole trip, hold);
+st_threshold at the crossing ff 3.6 V -40 C stopping in the simulator; the loop breaks as leaf
+pins (DR16), which come with drawing vi_conv and cas_bias; and st_threshold's strobes at bits
+3..1. CI's run budget is exceeded (31.3 minutes and 218 CPU-minutes on 8 cores against about 30
+and 200).
 
 The blocks other than ladder_core are not drawn: their rows ran on schematics with estimated
 wire loads.

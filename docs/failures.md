@@ -492,4 +492,9 @@ kept as well: trtol 600 in place of 300 for the dnl and model counts at slow (14
 ten samples' figures equal to 0.0001 LSB), a 20 ns largest step in the selftest bench in place
 of 10 ns (25..32 % fewer time points; the same flags and cycles at every corner, residues within
 0.0009 LSB), and the project's rows with the longest new runs first in signoff/blom_ladder.toml
-(signoff starts runs in the rows' order).
+(signoff starts runs in the rows' order). The CI run of commit f6650db then took 31.3 minutes and
+218 CPU-minutes, every row met: the same decks ran 10..20 % slower there than in the run of
+d527900 (the nominal dnl run at typ 169 s a run against 142; a self-test fault case 142 s
+against 133 with a quarter fewer time points), so this machine's speed moves the whole run by
+as much as the last changes saved. The budget stays open (signoff/pending ci_run_budget); the
+run's work (time points and Newton iterations) is about a third below that of commit e18ca73.
