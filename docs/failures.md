@@ -496,5 +496,6 @@ of 10 ns (25..32 % fewer time points; the same flags and cycles at every corner,
 218 CPU-minutes, every row met: the same decks ran 10..20 % slower there than in the run of
 d527900 (the nominal dnl run at typ 169 s a run against 142; a self-test fault case 142 s
 against 133 with a quarter fewer time points), so this machine's speed moves the whole run by
-as much as the last changes saved. The budget stays open (signoff/pending ci_run_budget); the
-run's work (time points and Newton iterations) is about a third below that of commit e18ca73.
+as much as the last changes saved. The budget stays open (signoff/pending ci_run_budget). The
+benches' run times summed over the run folders (each run one thread): 261 minutes in the CI run
+of e18ca73, 194 in d527900's, 201 in 756b739's, 216 in f6650db's.
