@@ -466,9 +466,10 @@ the 255 code edges (about 16 time points and 90 iterations each). Attempts, each
 1. The dnl bench as a DC sweep of the code (one operating point a code from the one before):
    each point fell back to gmin stepping, 125,730 iterations for four codes; dropped.
 2. Code inputs ramped over 5 ns instead of 1 ns (the first step after the ramp's start is a
-   tenth of it): 20 % fewer iterations and values within 0.0003 LSB over codes 0..31, but 19 of
-   the 31 dnl runs then stopped with 'timestep too small' (node vref, as in F48); ramps of 10 ns
-   and more, and smooth breakpoint-free ramps, stopped at the first edges; dropped.
+   tenth of it): 20 % fewer iterations and values within 0.0003 LSB over codes 0..31, but all
+   11 dnl runs at typ, at least 9 of the 11 at slow and one at fast then stopped with 'timestep
+   too small' (node vref, as in F48; the remaining runs were stopped); ramps of 10 ns and more,
+   and smooth breakpoint-free ramps, stopped at the first edges; dropped.
 3. Holding each code 40 or 25 ns instead of 100: 11 and 16 % fewer iterations, but bit 7's
    edge settles with a time constant of about 6 ns from a 0.15 LSB error at 40 ns; dropped.
 4. Kept: reltol 1e-3 in the dnl bench and the model bench's count at typ and fast (17 % fewer
