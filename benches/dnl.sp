@@ -55,9 +55,11 @@ bd0 iD0 0 V = V(g0) * V(DVDD)
 * variable dnl_trtol, which takes the place of the rule above.
 * Newton's tolerance: reltol 1e-3 (ngspice's default) where trtol stays 1000 (typ and fast)
 * takes 17 % fewer iterations than 1e-4, and the sampled values lie within 0.0001 LSB (typ,
-* codes 0..31); the ten typ and ten fast samples gave figures within 0.001 LSB of those at 1e-4
-* in the CI run of commit e18ca73. Where the truncation-error estimate limits the step (slow,
-* dnl_trtol), its tolerance scales with reltol:
+* codes 0..31); the ten typ samples gave figures within 0.001 LSB of those at 1e-4 in the CI
+* run of commit e18ca73, and the ten fast ones within 0.001 LSB of scratch runs at 1e-4 (`signoff
+* sim signoff/blom_ladder.toml dnl --corner fast`) but for sample 8's DNL, 0.1098 against 0.1076
+* LSB. Where the truncation-error estimate limits the step (slow, dnl_trtol), its tolerance
+* scales with reltol:
 * at 1e-3, 2 of 10 slow samples stopped with 'timestep too small', so those runs keep 1e-4.
 .csparam vdd_run = {vdd}
 .options method=gear reltol=1e-3 trtol=1000 klu rshunt=1e11

@@ -473,8 +473,9 @@ the 255 code edges (about 16 time points and 90 iterations each). Attempts, each
 3. Holding each code 40 or 25 ns instead of 100: 11 and 16 % fewer iterations, but bit 7's
    edge settles with a time constant of about 6 ns from a 0.15 LSB error at 40 ns; dropped.
 4. Kept: reltol 1e-3 in the dnl bench and the model bench's count at typ and fast (17 % fewer
-   iterations, figures within 0.001 LSB of those at 1e-4; at slow, 2 of 10 samples stopped with
-   'timestep too small', so slow keeps 1e-4); trtol 7 for the self-test's XSPICE runs in place
+   iterations, figures within 0.001 LSB of those at 1e-4 but fast sample 8's DNL, 0.0022 LSB
+   higher; at slow, 2 of 10 samples stopped with 'timestep too small', so slow keeps 1e-4);
+   trtol 7 for the self-test's XSPICE runs in place
    of ngspice's 1 (a third fewer time points, the same flags and cycles at every corner,
    residues within 0.0011 LSB); the script tests and ladder_core's sign-off beside the macro's
    in `make test`.
