@@ -475,10 +475,9 @@ the 255 code edges (about 16 time points and 90 iterations each). Attempts, each
 4. Kept: reltol 1e-3 in the dnl bench and the model bench's count at typ and fast (17 % fewer
    iterations, figures within 0.001 LSB of those at 1e-4 but fast sample 8's DNL, 0.0022 LSB
    higher; at slow, 2 of 10 samples stopped with 'timestep too small', so slow keeps 1e-4);
-   trtol 7 for the self-test's XSPICE runs in place
-   of ngspice's 1 (a third fewer time points, the same flags and cycles at every corner,
-   residues within 0.0011 LSB); the script tests and ladder_core's sign-off beside the macro's
-   in `make test`.
+   trtol 7 for the self-test's XSPICE runs in place of ngspice's 1 (a third fewer time points,
+   the same flags and cycles at every corner, residues within 0.0011 LSB); the script tests and
+   ladder_core's sign-off beside the macro's in `make test`.
 5. st_threshold at trtol 50 (24 % fewer iterations, figures within 0.009 LSB at typ) stopped
    with 'timestep too small' in typical sample 2 and at slow; trtol 100 moved figures by up to
    0.025 LSB; both dropped, trtol stays 20. The dnl bench at slow with reltol 1e-3 and trtol 30
@@ -496,7 +495,7 @@ of 10 ns (25..32 % fewer time points; the same flags and cycles at every corner,
 0.0009 LSB), and the project's rows with the longest new runs first in signoff/blom_ladder.toml
 (signoff starts runs in the rows' order). The CI run of commit f6650db then took 31.3 minutes and
 218 CPU-minutes, every row met: the same decks ran 10..20 % slower there than in the run of
-d527900 (the nominal dnl run at typ 169 s a run against 142; a self-test fault case 142 s
+d527900 (the dnl runs at typ 169 s a run on average against 142; a self-test fault case 142 s
 against 133 with a quarter fewer time points), so this machine's speed moves the whole run by
 as much as the last changes saved. The budget stays open (signoff/pending ci_run_budget). The
 benches' run times summed over the run folders (each run one thread): 261 minutes in the CI run
