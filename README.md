@@ -10,7 +10,7 @@ compares every bit with the sum of its lower bits and the terminating unit, agai
 
 Status: the whole DAC at transistor level with its power-down mode (pin EN), its Verilog-A
 model, the self-test sequencer's RTL bench and OpenROAD flow, tested measurement scripts
-(tests/), and a datasheet (docs/datasheet.md). Not signed off as a whole: ladder_core's area goal is open (signoff/ladder_core.toml: SIGNOFF OPEN); the macro's own configuration passed in the last whole run (below), whose run time is over CI's budget.
+(tests/), and a datasheet (docs/datasheet.md). Not signed off as a whole: ladder_core's area goal is open (signoff/ladder_core.toml: SIGNOFF OPEN); the macro's own configuration passed in the last two whole runs (below), one of them over CI's run budget.
 ladder_core is drawn (a common-centroid array, layout/ladder_core.py), clean in DRC and LVS, and
 every row of the macro simulates its extraction; the other blocks are schematics with estimated
 wire loads. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
@@ -58,7 +58,11 @@ and system time, over the budget of about 30 minutes and 200 CPU-minutes (open: 
 ci_run_budget). Verdicts: blom_ladder SIGNOFF PASS: every row, the lock and the three planted
 faults passed; ladder_core SIGNOFF OPEN (drc, lvs, pex, its row and its planted layout fault
 passed; its area goal is open). The measurement scripts' tests: 196 passed, 0 failed. Only
-SIGNOFF PASS on both configurations would sign the macro off.
+SIGNOFF PASS on both configurations would sign the macro off. A second run, `.ci/run` on a
+clean clone of commit 8281542 (the same circuits, benches and configuration; the commits between
+change docs and comments only), printed every figure of the table below again and took 27.7
+minutes and 192 CPU-minutes, within the budget: this machine's speed varies between runs
+(docs/failures.md F50).
 
 | Row | Quantity | Limit | Worst (where) | Range over the run | Status |
 |---|---|---|---|---|---|

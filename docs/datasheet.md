@@ -264,8 +264,9 @@ lists them: ladder_core's area (4.4 % over after three layouts); the comparator'
 the design review's budget (DR8; the trip rows with mismatch, which judge the whole trip, hold);
 st_threshold at the crossing ff 3.6 V -40 C stopping in the simulator; the loop breaks as leaf
 pins (DR16), which come with drawing vi_conv and cas_bias; and st_threshold's strobes at bits
-3..1. CI's run budget is exceeded (31.3 minutes and 218 CPU-minutes on 8 cores against about 30
-and 200).
+3..1. CI's run budget, about 30 minutes and 200 CPU-minutes on 8 cores, stays open: that run took
+31.3 minutes and 218 CPU-minutes, a second run of the same circuits and benches (commit 8281542),
+with the same figures, 27.7 and 192.
 
 The blocks other than ladder_core are not drawn: their rows ran on schematics with estimated
 wire loads.

@@ -499,4 +499,7 @@ d527900 (the dnl runs at typ 169 s a run on average against 142; a self-test fau
 against 133 with a quarter fewer time points), so this machine's speed moves the whole run by
 as much as the last changes saved. The budget stays open (signoff/pending ci_run_budget). The
 benches' run times summed over the run folders (each run one thread): 261 minutes in the CI run
-of e18ca73, 194 in d527900's, 201 in 756b739's, 216 in f6650db's.
+of e18ca73, 194 in d527900's, 201 in 756b739's, 216 in f6650db's. A fifth CI run, of commit
+8281542 (the same circuits, benches and configuration as f6650db, docs and comments changed),
+printed the same figures in 27.7 minutes and 192 CPU-minutes: within the budget, but one of the
+two runs of these decks was not, so the budget stays open until runs meet it with a margin.
