@@ -114,34 +114,37 @@ seq_rtl:
 seq_flow:
 	bash flow/st_seq.sh
 
-# The drawn ladder_core: layout/ladder_core.py places the kit's PCells in KLayout and writes
-# build/gds/ladder_core.gds (not committed); signoff/ladder_core.toml checks it (drc, lvs, pex),
-# and the benches simulate its extraction (make pex). Both are rebuilt when what they are made from
-# changes, so `make test` after `make dnl` does not draw and extract the ladder again.
+# The drawn leaves: layout/NAME.py places the kit's PCells in KLayout and writes build/gds/NAME.gds
+# (not committed); signoff/NAME.toml checks it (drc, lvs, pex and its block row), and the benches
+# simulate its extraction (make pex). Both are rebuilt when what they are made from changes, so
+# `make test` after `make dnl` does not draw and extract a leaf again.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) klayout -zz
-GDS      := build/gds/ladder_core.gds
+DRAWN   := ladder_core
+GDS     := $(DRAWN:%=build/gds/%.gds)
 layout: $(GDS)
 
-$(GDS): layout/ladder_core.py
+build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
-	$(KLAYOUT) -r layout/ladder_core.py
+	GDS=$@ $(KLAYOUT) -r $<
 
-# The drawn ladder_core's netlist for the benches: signoff extracts it (Magic, capacitance, a device
-# a finger) and layout/join_fingers.py joins each transistor's fingers into one device as the
+# A drawn leaf's netlist for the benches: signoff extracts it (Magic, capacitance, a device a
+# finger) and layout/join_fingers.py joins each transistor's fingers into one device as the
 # schematic draws it (the benches' run time; its header says why). signoff/blom_ladder.toml
-# simulates build/pex/ladder_core.spice (its `extracted` key); signoff/ladder_core.toml keeps
-# Magic's own netlist for its pex check and its split row.
-PEX      := build/pex/ladder_core.spice
+# simulates build/pex/NAME.spice (its `extracted` key); signoff/NAME.toml keeps Magic's own
+# netlist for its pex check and its block row.
+PEX     := $(DRAWN:%=build/pex/%.spice)
 pex: $(PEX)
 
-$(PEX): $(GDS) build/netlist/ladder_core.spice layout/join_fingers.py signoff/ladder_core.toml
-	signoff extract signoff/ladder_core.toml > build/gds/extract.log 2>&1 || { cat build/gds/extract.log; exit 1; }
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/join_fingers.py signoff/%.toml
 	@mkdir -p build/pex
-	$(PYTHON) layout/join_fingers.py build/extracted/ladder_core.spice $@
+	signoff extract signoff/$*.toml > build/pex/$*.extract.log 2>&1 || { cat build/pex/$*.extract.log; exit 1; }
+	$(PYTHON) layout/join_fingers.py build/extracted/$*.spice $@
 
-# docs/ladder_core.png, the picture of the drawn array (layout/png.py, KLayout's LayoutView), committed.
-layout-png: layout
-	$(KLAYOUT) -r layout/png.py
+# docs/NAME.png, the picture of each drawn leaf (layout/png.py, KLayout's LayoutView), committed.
+layout-png: $(DRAWN:%=docs/%.png)
+
+docs/%.png: build/gds/%.gds layout/png.py
+	GDS=$< PNG=$@ $(KLAYOUT) -r layout/png.py
 
 # What .ci/run calls: build everything, then the measurement scripts' tests (tests/run_tests.py,
 # Python's unittest) and the project's sign-off: the drawn ladder_core alone (drc, lvs, pex and its

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Join the fingers of each drawn transistor of ladder_core's extraction into one device.
+"""Join the fingers of each drawn transistor of a drawn leaf's extraction into one device.
 
 Magic extracts every gate finger of a multi-finger PCell as a device of its own: the 66
 units of sg13_hv_nmos w=288u l=3.45u ng=8 come out as 528 devices of w=36u, and the
@@ -11,10 +11,12 @@ Drain and source areas and perimeters are summed net by net (a finger drawn the 
 round gives its drain area to the other net). Every capacitor and every other line is kept
 as Magic wrote it; shorted dummies (all four pins on one net) are kept one by one.
 
-    python3 layout/join_fingers.py build/extracted/ladder_core.spice build/pex/ladder_core.spice
+    python3 layout/join_fingers.py build/extracted/NAME.spice build/pex/NAME.spice
 
-signoff/blom_ladder.toml and signoff/ladder_core.toml simulate the written netlist
-(`extracted`), and signoff's pex check matches it against the schematic.
+signoff/blom_ladder.toml simulates the written netlist (its `extracted` key), and signoff's
+pex check matches it against the schematic. Parallel units drawn as separate devices of the
+schematic (a mirror's units) are joined too: one device of their summed area, whose mismatch
+draw has the spread of their mean.
 """
 import re
 import sys

@@ -1,4 +1,4 @@
-# docs/ladder_core.png from build/gds/ladder_core.gds (make layout-png): the drawn array in the
+# docs/NAME.png from build/gds/NAME.gds (make layout-png sets GDS and PNG): the drawn leaf in the
 # kit's layer colours, with the layers that show the placement (Activ, GatPoly, ThickGateOx, pSD,
 # Metal1..Metal4); contacts, vias and markers are left out so that the picture stays small.
 import os
