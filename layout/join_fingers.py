@@ -15,8 +15,9 @@ as Magic wrote it; shorted dummies (all four pins on one net) are kept one by on
 
 signoff/blom_ladder.toml simulates the written netlist (its `extracted` key), and signoff's
 pex check matches it against the schematic. Parallel units drawn as separate devices of the
-schematic (a mirror's units) are joined too: one device of their summed area, whose mismatch
-draw has the spread of their mean.
+schematic (a mirror's units) are joined too: one device of their summed area, whose threshold and
+mobility draws (the kit's, which scale as one over the root of the area) have the spread of
+their mean.
 """
 import re
 import sys
