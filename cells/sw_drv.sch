@@ -9,8 +9,8 @@ T {Logic: GN = D & !TA & !TB, GP = !D & !TA & !TB, GA = TA, GB = TB. Static curr
 T {Two latches on AVDD (N for GN, P for GP), set from DVDD through hv NMOS; the output stages alone sit on VSWH.} -700 -510 0 0 0.2 0.2 {}
 T {Make-before-break by interlock: a latch is reset only by the other latch's first buffer node (NA resets P, PA resets N),} -700 -485 0 0 0.2 0.2 {}
 T {so a gate falls only after the other gate of the pair has started to rise; the rising gate is at VSWH before the falling one leaves it.} -700 -460 0 0 0.2 0.2 {}
-T {Size parameter W (um) = the width of the leg's switches: the output stages scale with W + 18 so every leg's gates move alike} -700 -435 0 0 0.2 0.2 {}
-T {(instances: W = 64, 32, 16, 8, 4, 2, 1, 0.5 for bits 7..0 and 0.5 for the terminating leg; default 64).} -700 -410 0 0 0.2 0.2 {}
+T {One size: drawn once, with the MSB leg's output stages (its switches are 64 um wide), and placed under each of the nine legs,} -700 -435 0 0 0.2 0.2 {}
+T {so every gate line has the same driver and length (architecture, The drawn macro).} -700 -410 0 0 0.2 0.2 {}
 C {iopin.sym} -700 -360 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -700 -340 0 0 {name=p2 lab=AVSS}
 C {iopin.sym} -700 -320 0 0 {name=p3 lab=DVDD}
@@ -25,9 +25,6 @@ C {iopin.sym} -700 -220 0 0 {name=p8 lab=GP}
 C {iopin.sym} -700 -200 0 0 {name=p9 lab=GN}
 C {iopin.sym} -700 -180 0 0 {name=p10 lab=GA}
 C {iopin.sym} -700 -160 0 0 {name=p11 lab=GB}
-C {code_shown.sym} -700 -100 0 0 {name=PARAM only_toplevel=false value=".param W=64"}
-T {W: the width of the leg's switches (um);} -560 -95 0 0 0.15 0.15 {}
-T {each instance passes its own.} -560 -80 0 0 0.15 0.15 {}
 T {DVDD input buffer (lv) on DVDDG, DVDD through the header MH, returned to DVSS, the logic ground (NMOS bodies on the substrate, AVSS). D2 sets latch N (D up), DB sets latch P (D down).} -420 -230 0 0 0.15 0.15 {}
 T {MI1P 1.35u against MI1N 1u: DB rises as late after D falls as D2 rises} -420 -210 0 0 0.15 0.15 {}
 T {after D rises (two stages), so D up and D down reach the latches together} -420 -195 0 0 0.15 0.15 {}
@@ -135,10 +132,10 @@ N 880 -70 880 -50 {}
 N 880 -70 930 -70 {}
 N 930 -70 980 -70 {}
 C {lab_pin.sym} 930 -70 0 1 {name=l43 sig_type=std_logic lab=NB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -120 0 0 {name=MON1 l=0.45u w='(W+18)/8*1u' ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -120 0 0 {name=MON1 l=0.45u w=10.25u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -150 0 1 {name=l44 sig_type=std_logic lab=VSWH}
 C {lab_pin.sym} 1020 -120 0 1 {name=l45 sig_type=std_logic lab=VSWH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -20 0 0 {name=MON2 l=0.45u w='(W+18)/32*1u' ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -20 0 0 {name=MON2 l=0.45u w=2.56u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 10 0 1 {name=l46 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1020 -20 0 1 {name=l47 sig_type=std_logic lab=AVSS}
 N 980 -120 980 -70 {}
@@ -224,10 +221,10 @@ N 880 430 880 450 {}
 N 880 430 930 430 {}
 N 930 430 980 430 {}
 C {lab_pin.sym} 930 430 0 1 {name=l80 sig_type=std_logic lab=PB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 380 0 0 {name=MOP1 l=0.45u w='(W+18)/8*1u' ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 380 0 0 {name=MOP1 l=0.45u w=10.25u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 350 0 1 {name=l81 sig_type=std_logic lab=VSWH}
 C {lab_pin.sym} 1020 380 0 1 {name=l82 sig_type=std_logic lab=VSWH}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 480 0 0 {name=MOP2 l=0.45u w='(W+18)/32*1u' ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 480 0 0 {name=MOP2 l=0.45u w=2.56u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 510 0 1 {name=l83 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1020 480 0 1 {name=l84 sig_type=std_logic lab=AVSS}
 N 980 380 980 430 {}
@@ -244,9 +241,9 @@ T {(1.08 V, ss, -40 C). MN2, MN3 3u, gates at AVDD level: open unless TA or TB.}
 T {MN7, MN8 0.3u/1.5u: a weak cross pair; MN7 paces NX's rise, so GN falls late.} 640 70 0 0 0.15 0.15 {}
 T {MNA1/MNA2 2u/1u: a light load on NX. MNB1/MNB2 8u/4u: strong, so its delay} 640 85 0 0 0.15 0.15 {}
 T {hardly changes with the output stage it drives.} 640 100 0 0 0.15 0.15 {}
-T {MON1 (W+18)/8 um, MON2 (W+18)/32 um: drive in proportion to the leg's switches} 640 125 0 0 0.15 0.15 {}
-T {(W) and its gate line (about 5 um of switch); the single-finger legs' larger} 640 140 0 0 0.15 0.15 {}
-T {common-node charge wants their edges slightly early, hence 18 (glitch bench).} 640 155 0 0 0.15 0.15 {}
+T {MON1 10.25u (two fingers), MON2 2.56u: sized for the MSB leg's 64 um switches and their} 640 125 0 0 0.15 0.15 {}
+T {gate line, (64 + 18)/8 and /32 um (18 um: about 5 um of switch and its line); the smaller legs} 640 140 0 0 0.15 0.15 {}
+T {get the same stage, their gates moving earlier (glitch and step benches).} 640 155 0 0 0.15 0.15 {}
 T {MSB leg at typ: GN rises (10-90 %) in 0.19 ns and falls in 0.15 ns; the interlock, not a weak} 640 170 0 0 0.15 0.15 {}
 T {pull-down, sets the crossing: the rising gate is at VSWH about 1.3 ns before the falling one leaves it.} 640 185 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 960 0 0 {name=MTA4 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

@@ -6,6 +6,8 @@
 # single finger); each net has one horizontal Metal4 track, and each terminal drops to it on its own
 # straight vertical Metal3 line. Gates of the units: one poly bar a unit, one Metal1 bar a row (IREF).
 import os
+import sys
+
 import pya
 
 UM = 1000                      # database units a micrometre
@@ -62,6 +64,12 @@ ly.dbu = 1.0 / UM
 ly.technology_name = "sg13g2"
 top = ly.create_cell("ladder_core")
 pcells = {}
+
+def fail(message):
+    """Stops with exit status 1 (KLayout ends a script that raises SystemExit with status 0)."""
+    sys.stderr.write("%s: %s\n" % (os.path.basename(OUT), message))
+    sys.exit(1)
+
 
 def grid(v):                                                      # the kit's 5 nm drawing grid
     return 5 * round(v * UM / 5)
@@ -274,7 +282,7 @@ for net in sorted(nets, key=lambda n: -len(nets[n])):
                 abs(yt - t[0]) < 1.0 and t[1] < span[1] + 1 and span[0] < t[2] + 1 for t in tracks.values()):
             break
     else:
-        raise SystemExit("no track for " + net)
+        fail("no track for " + net)
     tracks[net] = (yt, span[0], span[1])
 
 drops = []                                                        # (x, y0, y1) of Metal3 lines

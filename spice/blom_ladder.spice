@@ -29,17 +29,17 @@ vmon OUTNL OUTN 0
 xlad AVSS IREF VCAS OUTPL OUTNL TAL TBL AVDD
 + GP7 GP6 GP5 GP4 GP3 GP2 GP1 GP0 GN7 GN6 GN5 GN4 GN3 GN2 GN1 GN0
 + GA7 GA6 GA5 GA4 GA3 GA2 GA1 GA0 GB7 GB6 GB5 GB4 GB3 GB2 GB1 GB0 GPT GAT ladder_core
-* one driver a leg, W the leg's switch width in um (its output stage scales with it); the
+* one driver a leg, all nine alike (drawn once, with the MSB leg's output stage); the
 * terminating leg's driver has D = 0 (GP -> DUMP) and TA = TT
-xd7 AVDD AVSS DVDD DVSS ENA ENAB VSWH D7 TA7 TB7 GP7 GN7 GA7 GB7 sw_drv W=64
-xd6 AVDD AVSS DVDD DVSS ENA ENAB VSWH D6 TA6 TB6 GP6 GN6 GA6 GB6 sw_drv W=32
-xd5 AVDD AVSS DVDD DVSS ENA ENAB VSWH D5 TA5 TB5 GP5 GN5 GA5 GB5 sw_drv W=16
-xd4 AVDD AVSS DVDD DVSS ENA ENAB VSWH D4 TA4 TB4 GP4 GN4 GA4 GB4 sw_drv W=8
-xd3 AVDD AVSS DVDD DVSS ENA ENAB VSWH D3 TA3 TB3 GP3 GN3 GA3 GB3 sw_drv W=4
-xd2 AVDD AVSS DVDD DVSS ENA ENAB VSWH D2 TA2 TB2 GP2 GN2 GA2 GB2 sw_drv W=2
-xd1 AVDD AVSS DVDD DVSS ENA ENAB VSWH D1 TA1 TB1 GP1 GN1 GA1 GB1 sw_drv W=1
-xd0 AVDD AVSS DVDD DVSS ENA ENAB VSWH D0 TA0 TB0 GP0 GN0 GA0 GB0 sw_drv W=0.5
-xdt AVDD AVSS DVDD DVSS ENA ENAB VSWH DVSS TT DVSS GPT GNT GAT GBT sw_drv W=0.5
+xd7 AVDD AVSS DVDD DVSS ENA ENAB VSWH D7 TA7 TB7 GP7 GN7 GA7 GB7 sw_drv
+xd6 AVDD AVSS DVDD DVSS ENA ENAB VSWH D6 TA6 TB6 GP6 GN6 GA6 GB6 sw_drv
+xd5 AVDD AVSS DVDD DVSS ENA ENAB VSWH D5 TA5 TB5 GP5 GN5 GA5 GB5 sw_drv
+xd4 AVDD AVSS DVDD DVSS ENA ENAB VSWH D4 TA4 TB4 GP4 GN4 GA4 GB4 sw_drv
+xd3 AVDD AVSS DVDD DVSS ENA ENAB VSWH D3 TA3 TB3 GP3 GN3 GA3 GB3 sw_drv
+xd2 AVDD AVSS DVDD DVSS ENA ENAB VSWH D2 TA2 TB2 GP2 GN2 GA2 GB2 sw_drv
+xd1 AVDD AVSS DVDD DVSS ENA ENAB VSWH D1 TA1 TB1 GP1 GN1 GA1 GB1 sw_drv
+xd0 AVDD AVSS DVDD DVSS ENA ENAB VSWH D0 TA0 TB0 GP0 GN0 GA0 GB0 sw_drv
+xdt AVDD AVSS DVDD DVSS ENA ENAB VSWH DVSS TT DVSS GPT GNT GAT GBT sw_drv
 * self-test comparator and the output loads
 xst AVDD AVSS DVDD DVSS TA TB ITH THS STB CMP st_comp
 xld AVDD AVSS OUTP OUTN out_load

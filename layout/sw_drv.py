@@ -1,0 +1,428 @@
+# sw_drv layout: the switch driver, drawn once and placed under each of the nine legs (make layout).
+# Run by KLayout with the IHP kit's PCells (KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout);
+# writes build/gds/sw_drv.gds. Netlist: build/netlist/sw_drv.spice (cells/sw_drv.sch).
+#
+# No matching (architecture, The drawn macro): the devices sit in rows by well, NMOS on the
+# substrate at the bottom, then the AVDD well's PMOS, then the VSWH well (output stages) beside
+# the gated DVDDG well (the input buffer's PMOS), and the DVDDG reservoir CDG (MIM) over the NMOS
+# rows. The cell is at most 40 um wide, the pitch of the ladder's leg slices above it.
+#
+# Wiring, as in layout/ladder_core.py: every device terminal on a Metal2 pad (a strap across two
+# fingers), each net one horizontal Metal4 track, each terminal a straight Metal3 drop to it; a pad
+# whose column is taken moves along a short Metal2 stub to the nearest free column.
+import os
+import random
+import sys
+
+import pya
+
+UM = 1000
+OUT = os.environ.get("GDS", "build/gds/sw_drv.gds")
+
+# ---- Devices: name, kind, w, l, ng, (drain, gate, source, bulk) as in the schematic.
+DEV = {
+    "MI1P": ("pmos", 1.35, 0.13, 1, "DB", "D", "DVDDG", "DVDDG"),
+    "MI1N": ("nmos", 1, 0.13, 1, "DB", "D", "DVSS", "AVSS"),
+    "MI2P": ("pmos", 2, 0.13, 1, "D2", "DB", "DVDDG", "DVDDG"),
+    "MI2N": ("nmos", 1, 0.13, 1, "D2", "DB", "DVSS", "AVSS"),
+    "MN8": ("pmosHV", 0.3, 1.5, 1, "NY", "NX", "AVDD", "AVDD"),
+    "MN7": ("pmosHV", 0.3, 1.5, 1, "NX", "NY", "AVDD", "AVDD"),
+    "MN4": ("nmosHV", 1, 0.45, 1, "NY", "PA", "AVSS", "AVSS"),
+    "MN5": ("nmosHV", 0.5, 0.45, 1, "NY", "AH", "AVSS", "AVSS"),
+    "MN6": ("nmosHV", 0.5, 0.45, 1, "NY", "BH", "AVSS", "AVSS"),
+    "MN1": ("nmosHV", 4, 0.45, 1, "NX", "D2", "net1", "AVSS"),
+    "MN2": ("nmosHV", 3, 0.45, 1, "net1", "AL", "net2", "AVSS"),
+    "MN3": ("nmosHV", 3, 0.45, 1, "net2", "BL", "AVSS", "AVSS"),
+    "MNA1": ("pmosHV", 2, 0.45, 1, "NA", "NX", "AVDD", "AVDD"),
+    "MNA2": ("nmosHV", 1, 0.45, 1, "NA", "NX", "AVSS", "AVSS"),
+    "MNB1": ("pmosHV", 8, 0.45, 1, "NB", "NA", "AVDD", "AVDD"),
+    "MNB2": ("nmosHV", 4, 0.45, 1, "NB", "NA", "AVSS", "AVSS"),
+    "MON1": ("pmosHV", 10.25, 0.45, 2, "GN", "NB", "VSWH", "VSWH"),
+    "MON2": ("nmosHV", 2.56, 0.45, 1, "GN", "NB", "AVSS", "AVSS"),
+    "MP8": ("pmosHV", 0.3, 1.5, 1, "PY", "PX", "AVDD", "AVDD"),
+    "MP7": ("pmosHV", 0.3, 1.5, 1, "PX", "PY", "AVDD", "AVDD"),
+    "MP4": ("nmosHV", 1, 0.45, 1, "PY", "NA", "AVSS", "AVSS"),
+    "MP5": ("nmosHV", 0.5, 0.45, 1, "PY", "AH", "AVSS", "AVSS"),
+    "MP6": ("nmosHV", 0.5, 0.45, 1, "PY", "BH", "AVSS", "AVSS"),
+    "MP1": ("nmosHV", 4, 0.45, 1, "PX", "DB", "net3", "AVSS"),
+    "MP2": ("nmosHV", 3, 0.45, 1, "net3", "AL", "net4", "AVSS"),
+    "MP3": ("nmosHV", 3, 0.45, 1, "net4", "BL", "AVSS", "AVSS"),
+    "MPA1": ("pmosHV", 2, 0.45, 1, "PA", "PX", "AVDD", "AVDD"),
+    "MPA2": ("nmosHV", 1, 0.45, 1, "PA", "PX", "AVSS", "AVSS"),
+    "MPB1": ("pmosHV", 8, 0.45, 1, "PB", "PA", "AVDD", "AVDD"),
+    "MPB2": ("nmosHV", 4, 0.45, 1, "PB", "PA", "AVSS", "AVSS"),
+    "MOP1": ("pmosHV", 10.25, 0.45, 2, "GP", "PB", "VSWH", "VSWH"),
+    "MOP2": ("nmosHV", 2.56, 0.45, 1, "GP", "PB", "AVSS", "AVSS"),
+    "MTA4": ("pmosHV", 0.3, 1, 1, "AH", "AL", "AVDD", "AVDD"),
+    "MTA3": ("pmosHV", 0.3, 1, 1, "AL", "AH", "AVDD", "AVDD"),
+    "MTA2": ("nmosHV", 1, 0.45, 1, "AH", "DVDD", "TA", "AVSS"),
+    "MTA1": ("nmosHV", 1, 0.45, 1, "AL", "TA", "AVSS", "AVSS"),
+    "MOTA1": ("pmosHV", 2, 0.45, 1, "GA", "AL", "VSWH", "VSWH"),
+    "MOTA2": ("nmosHV", 1, 0.45, 1, "GA", "AL", "AVSS", "AVSS"),
+    "MTB4": ("pmosHV", 0.3, 1, 1, "BH", "BL", "AVDD", "AVDD"),
+    "MTB3": ("pmosHV", 0.3, 1, 1, "BL", "BH", "AVDD", "AVDD"),
+    "MTB2": ("nmosHV", 1, 0.45, 1, "BH", "DVDD", "TB", "AVSS"),
+    "MTB1": ("nmosHV", 1, 0.45, 1, "BL", "TB", "AVSS", "AVSS"),
+    "MOTB1": ("pmosHV", 2, 0.45, 1, "GB", "BL", "VSWH", "VSWH"),
+    "MOTB2": ("nmosHV", 1, 0.45, 1, "GB", "BL", "AVSS", "AVSS"),
+    "MH": ("nmosHV", 10, 0.45, 2, "DVDD", "ENA", "DVDDG", "AVSS"),
+    "MCB": ("nmosHV", 0.5, 0.45, 1, "DB", "ENAB", "DVSS", "AVSS"),
+    "MC2": ("nmosHV", 0.5, 0.45, 1, "D2", "ENAB", "DVSS", "AVSS"),
+    "MRN": ("nmosHV", 0.5, 0.45, 1, "NY", "ENAB", "AVSS", "AVSS"),
+    "MRP": ("nmosHV", 0.5, 0.45, 1, "PY", "ENAB", "AVSS", "AVSS"),
+}
+
+# ---- Rows, bottom first: groups of devices left to right, each on its tie strip (a ptap1 on the
+# substrate, AVSS; an ntap1 in its well, "NET:" in front). Latch N's chain (MN*) takes the left
+# half of each row and latch P's (MP*) the right half, in the same order, so the two sides see
+# the same wiring; the input buffer and the enable devices take the bottom row.
+ROWS = [
+    "DVDDG: MI1P MI2P | MI1N MI2N | MH MCB MC2 MTA2 MTB2",
+    "MN1 MN2 MN3 MN4 MN5 MN6 | MP1 MP2 MP3 MP4 MP5 MP6",
+    "MNA2 MNB2 MON2 MRN MTA1 MOTA2 | MPA2 MPB2 MOP2 MRP MTB1 MOTB2",
+    "AVDD: MN8 MN7 MNA1 MNB1 | AVDD: MP8 MP7 MPA1 MPB1",
+    "AVDD: MTA4 MTA3 MTB4 MTB3 | VSWH: MON1 MOTA1 MOTB1 MOP1",
+]
+TIE_NET = {n: (g.rpartition(":")[0].strip() or "AVSS") for r in ROWS for g in r.split("|")
+           for n in g.rpartition(":")[2].split()}   # each device's tie net (its well's, or AVSS)
+assert sorted(TIE_NET) == sorted(DEV)
+
+L = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0), v2=(29, 0),
+         m3=(30, 0), v3=(49, 0), m4=(50, 0), v4=(66, 0), m5=(67, 0), tv1=(125, 0), tm1=(126, 0),
+         tgo=(44, 0), nwell=(31, 0), psd=(14, 0))
+PIN = {"m2": (10, 2), "m4": (50, 2)}
+TXT = {"m2": (10, 25), "m4": (50, 25)}
+
+ly = pya.Layout()
+ly.dbu = 1.0 / UM
+ly.technology_name = "sg13g2"
+top = ly.create_cell("sw_drv")
+pcells = {}
+
+
+def fail(message):
+    """Stops with exit status 1 (KLayout ends a script that raises SystemExit with status 0)."""
+    sys.stderr.write("%s: %s\n" % (os.path.basename(OUT), message))
+    sys.exit(1)
+
+
+def grid(v):
+    return 5 * round(v * UM / 5)
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(ly.layer(*L[layer])).insert(pya.Box(grid(x0), grid(y0), grid(x1), grid(y1)))
+
+
+def via(layer, x, y, half=0.095):
+    box(layer, x - half, y - half, x + half, y + half)
+
+
+def pcell(kind, params):
+    key = (kind,) + tuple(sorted(params.items()))
+    if key not in pcells:
+        pcells[key] = ly.create_cell(kind, "SG13_dev", params)
+    return pcells[key]
+
+
+def place(kind, x, y, params):
+    """The PCell at (x, y); returns the x of its Metal1 strips."""
+    cell = pcell(kind, params)
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(grid(x), grid(y))))
+    strips = pya.Region(cell.begin_shapes_rec(ly.layer(*L["m1"]))).merged()
+    return sorted(x + b.bbox().center().x / UM for b in strips.each())
+
+
+def params(name):
+    kind, w, l, ng = DEV[name][:4]
+    return kind, dict(w="%gu" % w, l="%gu" % l, ng=str(ng))
+
+
+def activ_width(name):
+    kind, p = params(name)
+    c = pcell(kind, p)
+    return pya.Region(c.begin_shapes_rec(ly.layer(*L["activ"]))).bbox().width() / UM
+
+
+pcell_strips = {}               # device: the x of its Metal1 strips
+terms = []                      # (net, x0, x1, y): a Metal2 strap from x0 to x1, or a pad (x0 == x1)
+m2 = []                         # (net, box) of every Metal2 shape, for the stubs' spacing
+GATE_RUN = 0.8                  # the gate bar runs this far past the last finger to its pad
+GAP_DEV = 0.8                   # from a gate pad to the next device
+
+
+def m2box(net, x0, y0, x1, y1):
+    box("m2", x0, y0, x1, y1)
+    m2.append((net, (x0, y0, x1, y1)))
+
+
+def pad(net, x, y, half_y=0.225):
+    """Via1 on a Metal1 strip at (x, y) and a Metal2 pad on it."""
+    box("m1", x - 0.145, y - half_y, x + 0.145, y + half_y)
+    via("v1", x, y)
+    m2box(net, x - 0.15, y - 0.25, x + 0.15, y + 0.25)
+    terms.append((net, x, x, y))
+
+
+def mos(name, x, y):
+    """A transistor: drains and sources on Metal2 pads or straps, the gate fingers joined by a poly
+    bar over the top with contacts, Metal1 and a Metal2 pad past the last finger."""
+    kind, w, l, ng, d, g, s, b = DEV[name]
+    xs = place(kind, x, y, params(name)[1])
+    pcell_strips[name] = xs
+    aw = activ_width(name)
+    wf = w / ng
+    top_y = y + wf
+    on_tie = s == TIE_NET.get(name)
+    if ng == 1:
+        hy = 0.165 if wf < 0.45 else 0.225    # Metal1 area 0.09 um2; 0.185 um under the gate's bar
+        if not on_tie:
+            pad(s, xs[0], y + wf / 2, hy)
+        pad(d, xs[1], y + wf / 2, hy)
+    else:                                   # two fingers: sources outside, the drain between
+        for sel, net, yc in ((xs[0::2], s, y + 0.6), (xs[1:2], d, top_y - 0.6))[on_tie:]:
+            for xi in sel:
+                box("m1", xi - 0.145, yc - 0.225, xi + 0.145, yc + 0.225)
+                via("v1", xi, yc)
+            m2box(net, sel[0] - 0.15, yc - 0.25, sel[-1] + 0.15, yc + 0.25)
+            terms.append((net, sel[0], sel[-1], yc))
+    x_end = x + aw + GATE_RUN
+    box("poly", x + 0.34, top_y + 0.10, x_end, top_y + 0.48)
+    cx = x + 0.5
+    while cx < x_end - 0.3:
+        box("cont", cx - 0.08, top_y + 0.25, cx + 0.08, top_y + 0.41)
+        cx += 0.5
+    box("m1", x + 0.3, top_y + 0.20, x_end + 0.05, top_y + 0.46)
+    gx = x_end - 0.3
+    via("v1", gx, top_y + 0.33)
+    m2box(g, gx - 0.15, top_y + 0.08, gx + 0.15, top_y + 0.58)
+    terms.append((g, gx, gx, top_y + 0.33))
+    return x + aw + GATE_RUN + GAP_DEV
+
+
+def tap(kind, net, x0, x1, y):
+    """A tie strip (ptap1 on the substrate, ntap1 in a well) 1 um high, on Metal2 to its net."""
+    x0, x1 = round(x0, 2), round(x1, 2)
+    place(kind, x0, y, dict(w="%gu" % round(x1 - x0, 2), l="1u"))
+    xv = x0 + 0.5
+    while xv < x1 - 0.4:
+        via("v1", xv, y + 0.5)
+        xv += 1.0
+    m2box(net, x0 + 0.2, y + 0.25, x1 - 0.2, y + 0.75)
+    terms.append((net, x0 + 0.5, x1 - 0.5, y + 0.5))
+
+
+# ---- Rows.
+X0 = 1.0
+WIDTH = 39.0
+TIE = 1.0                                    # a tie strip's height
+y = 0.5
+tgo = pya.Region()                           # thick gate oxide, drawn at the end
+wells = {}                                   # NWell by net, drawn at the end
+for spec in ROWS:
+    groups = []
+    for g in spec.split("|"):
+        well, _, devs = g.strip().rpartition(":")
+        groups.append((well.strip() or None, devs.split()))
+    h = max(DEV[n][1] / DEV[n][3] for _, devs in groups for n in devs)
+    y_dev = y + TIE + 1.0
+    x = X0 + 0.7
+    ndev = sum(len(d) for _, d in groups)
+    natural = sum(activ_width(n) + GATE_RUN + GAP_DEV for _, d in groups for n in d) + 3.4 * (len(groups) - 1)
+    spread = max(0.0, int((WIDTH - 1.0 - natural) / ndev * 100) / 100)   # spare width, shared out
+    prev = None
+    for well, devs in groups:
+        if prev is not None and (well != prev[0] or well is not None):
+            x += 2.6                         # a well apart from the substrate or another well
+        x_start = x
+        for n in devs:
+            x = round(mos(n, x, y_dev) + spread, 2)
+            if DEV[n][6] == TIE_NET[n]:          # a source on the tie's net: Metal1 down to the tie
+                xs = pcell_strips[n]
+                for xi in (xs[0::2] if DEV[n][3] > 1 else xs[:1]):
+                    box("m1", xi - 0.08, y + 0.5, xi + 0.08, y_dev + 0.3)
+        x_edge = x - spread - GAP_DEV + 0.3      # past the last gate pad
+        lv = all(DEV[n][0] in ("nmos", "pmos") for n in devs)
+        if not lv:                               # thick gate oxide over the group's HV devices and tie
+            tgo.insert(pya.Box(grid(x_start - 1.0), grid(y - 0.7), grid(x_edge + 0.1), grid(y_dev + h + 0.7)))
+        tap("ntap1" if well else "ptap1", well or "AVSS", x_start - 0.3, x_edge - 0.55, y)
+        if well:                                 # 0.62 um round the tie (NW.e1) and the PMOS (NW.c1)
+            wells.setdefault(well, pya.Region()).insert(
+                pya.Box(grid(x_start - 0.92), grid(y - 0.62), grid(x_edge + 0.1), grid(y_dev + h + 0.7)))
+        prev = (well, lv)
+        x += 0.8 if lv else 0
+    assert x - spread - GAP_DEV <= WIDTH, "row '%s' is %.1f um wide" % (spec, x - GAP_DEV)
+    y = y_dev + h + 1.5
+    nxt = ROWS[ROWS.index(spec) + 1] if spec is not ROWS[-1] else ""
+    if {g.rpartition(":")[0].strip() for g in nxt.split("|") if ":" in g} - {w for w, _ in groups}:
+        y += 2.0                                 # a well new in the next row, 2 um from this row's
+
+H = y                                        # the cell's height
+
+# Thick oxide and wells: gaps under 0.86 um of thick oxide (TGO.e) and under 2 um of one net's
+# wells are filled; wells of different nets must stay 2 um apart.
+for poly in tgo.sized(430).sized(-430).merged().each():
+    top.shapes(ly.layer(*L["tgo"])).insert(poly)
+for net, region in wells.items():
+    region = region.sized(1000).sized(-1000).merged()
+    for other, oregion in wells.items():
+        if other != net and not region.separation_check(oregion, 2000).is_empty():
+            fail("the %s and %s wells are under 2 um apart" % (net, other))
+    for poly in region.each():
+        top.shapes(ly.layer(*L["nwell"])).insert(poly)
+
+# ---- Nets: one Metal4 track each, near its terminals' mean height; straight Metal3 drops.
+nets = {}
+for net, x0, x1, yy in terms:
+    nets.setdefault(net, []).append((x0, x1, yy))
+want = {n: sum(t[2] for t in ts) / len(ts) for n, ts in nets.items()}
+spans = {n: [min(t[0] for t in ts) - 1.5, max(t[1] for t in ts) + 1.5] for n, ts in nets.items()}
+# DVSS and DVDDG also reach the MIM (CDG, below) at the cell's left edge: DVSS under its bottom plate,
+# DVDDG past the plate's right edge to the top plate's island.
+CAP, CAP_X = 8.0, 1.0
+spans["DVSS"] = [CAP_X, max(spans["DVSS"][1], CAP_X + 3.0)]
+spans["DVDDG"] = [min(spans["DVDDG"][0], CAP_X), max(spans["DVDDG"][1], CAP_X + CAP + 2.5)]
+def assign_tracks(want):
+    tracks = {}                              # net: (y, x0, x1)
+    for net in sorted(nets, key=lambda n: -len(nets[n])):
+        x0, x1 = spans[net]
+        for k in range(800):
+            yt = round(want[net] * 2) / 2 + (k + 1) // 2 * (0.5 if k % 2 else -0.5)
+            if 0.8 <= yt <= H - 0.8 and not any(
+                    abs(yt - t[0]) < 0.9 and t[1] < x1 + 0.6 and x0 < t[2] + 0.6 for t in tracks.values()):
+                break
+        else:
+            fail("no track for " + net)
+        tracks[net] = (yt, x0, x1)
+    return tracks
+
+
+def route(tracks):
+    """Each terminal's Metal3 drop to its net's track: (x, y0, y1, pad y) a drop, Metal2 stubs, and
+    the terminals left without a free column."""
+    drops, stubs, missed = [], [], []
+    shapes = list(m2)
+
+    def free(x, y0, y1):
+        return not any(abs(x - d[0]) < 0.5 and d[1] < y1 + 0.85 and y0 < d[2] + 0.85 for d in drops)
+
+    def m2_free(net, x0, y0, x1, y1):
+        return not any(n != net and b[0] < x1 + 0.22 and x0 < b[2] + 0.22 and b[1] < y1 + 0.22
+                       and y0 < b[3] + 0.22 for n, b in shapes)
+
+    # pads first, the longest drops first; then the straps, each at its freest place
+    for net, x0, x1, yy in sorted(terms, key=lambda t: (t[1] != t[2], -abs(t[3] - tracks[t[0]][0]))):
+        yt, t0, t1 = tracks[net]
+        y0, y1 = min(yy, yt), max(yy, yt)
+        if x0 == x1:                         # a pad: its own column, or a short stub to a free one
+            xd = None
+            for dx in sorted((k * 0.5 for k in range(-8, 9)), key=abs):
+                lo, hi = min(x0, x0 + dx), max(x0, x0 + dx)
+                if t0 + 0.3 <= x0 + dx <= t1 - 0.3 and free(x0 + dx, y0, y1) and (dx == 0 or m2_free(net, lo - 0.15, yy - 0.15, hi + 0.15, yy + 0.15)):
+                    xd = x0 + dx
+                    break
+            if xd is not None and xd != x0:
+                stub = (min(x0, xd) - 0.15, yy - 0.15, max(x0, xd) + 0.15, yy + 0.15)
+                stubs.append((net, stub))
+                shapes.append((net, stub))
+        else:
+            mid = (x0 + x1) / 2
+            cands = sorted((x0 + k * 0.25 for k in range(int((x1 - x0) / 0.25) + 1)), key=lambda c: abs(c - mid))
+            xd = next((c for c in cands if free(c, y0, y1)), None)
+        if xd is None:
+            missed.append((net, yy))
+        else:
+            drops.append((xd, y0, y1, yy))
+    return drops, stubs, missed
+
+
+def cap_fits(tracks, cy):
+    """The MIM at height cy: the DVSS track under its bottom plate, 0.5 um inside; the DVDDG track
+    1.3 um clear of that plate (the island above or below it), or through it 1.2 um inside the top
+    plate's TopMetal1 (the island beside it)."""
+    yd, yg = tracks["DVSS"][0], tracks["DVDDG"][0]
+    plate = (cy - 0.6, cy + CAP + 0.6)
+    if not plate[0] + 0.5 <= yd <= plate[1] - 0.5:
+        return None
+    if yg <= plate[0] - 1.3 or yg >= plate[1] + 1.3:
+        return "over"
+    if cy + 1.2 <= yg <= cy + CAP - 1.2:
+        return "beside"
+    return None
+
+
+def mim_height(tracks):
+    """The lowest height at which the MIM (CDG, below) meets its two tracks, or None."""
+    return next((c for c in (0.6 + 0.5 * k for k in range(int((H - CAP - 1.2) / 0.5) + 1))
+                 if cap_fits(tracks, c)), None)
+
+
+# A terminal left without a column pulls its net's track towards itself; where that is not enough,
+# the tracks' heights are shaken (fixed seeds) and the routing tried again.
+base = dict(want)
+for attempt in range(400):
+    rng = random.Random(attempt)
+    want = {n: v + (rng.uniform(-2.0, 2.0) if attempt else 0.0) for n, v in base.items()}
+    for _ in range(6):
+        tracks = assign_tracks(want)
+        drops, stubs, missed = route(tracks)
+        if mim_height(tracks) is None:
+            missed.append(("DVDDG", want["DVSS"] + 3.0))
+        if not missed:
+            break
+        for net, yy in missed:
+            want[net] += 0.5 * (yy - want[net])
+    if not missed:
+        break
+else:
+    fail("no drop for %s" % missed)
+print("sw_drv: routed at attempt %d" % attempt)
+for net, b in stubs:
+    m2box(net, *b)
+for xd, y0, y1, yy in drops:
+    via("v2", xd, yy)
+    via("v3", xd, y0 if y1 == yy else y1)
+    box("m3", xd - 0.13, y0 - 0.3, xd + 0.13, y1 + 0.3)        # 0.156 um2 at least (M3.d)
+for yt, x0, x1 in tracks.values():
+    box("m4", x0, yt - 0.2, x1, yt + 0.2)
+
+# ---- CDG, the DVDDG reservoir: a MIM of 8 um x 8 um over the devices, its bottom plate (Metal5,
+# 0.6 um past the MIM; DVSS) over the DVSS track with Via4 down to it, its top plate (TopMetal1;
+# DVDDG) by a TopMetal1 strap to a Metal5 island on the DVDDG track (TopVia1, Via4).
+cap_x = CAP_X
+
+
+cap_y = mim_height(tracks)
+yd, d0, d1 = tracks["DVSS"]
+yg, g0, g1 = tracks["DVDDG"]
+place("cmim", cap_x, cap_y, dict(w="%gu" % CAP, l="%gu" % CAP))
+xv = cap_x + 0.5
+while xv < min(d1, cap_x + CAP) - 0.3:
+    via("v4", xv, yd)
+    xv += 1.0
+if cap_fits(tracks, cap_y) == "over":                      # the island above or below the plate
+    xi = cap_x + CAP / 2
+    if not g0 + 0.6 <= xi <= g1 - 0.6:
+        fail("the DVDDG track does not pass the MIM")
+    strap = (xi - 0.9, min(yg, cap_y + 1.0) - 0.9, xi + 0.9, max(yg, cap_y + CAP - 1.0) + 0.9)
+else:                                              # beside it, to the right
+    xi = cap_x + CAP + 0.6 + 1.3
+    if not g0 + 0.5 <= xi <= g1 - 0.5:
+        fail("the DVDDG track does not pass beside the MIM")
+    strap = (cap_x + CAP - 1.0, yg - 0.9, xi + 0.9, yg + 0.9)
+box("m5", xi - 0.5, yg - 0.5, xi + 0.5, yg + 0.5)
+via("v4", xi, yg)
+via("tv1", xi, yg, 0.21)
+box("tm1", *strap)
+
+# ---- Labels: ports on their Metal4 tracks (a pin shape and its text).
+PORTS = ["AVDD", "AVSS", "DVDD", "DVSS", "ENA", "ENAB", "VSWH", "D", "TA", "TB", "GP", "GN", "GA", "GB"]
+for net in PORTS:
+    yt, x0, x1 = tracks[net]
+    top.shapes(ly.layer(*PIN["m4"])).insert(pya.Box(grid(x0 + 0.1), grid(yt - 0.15), grid(x0 + 0.4), grid(yt + 0.15)))
+    top.shapes(ly.layer(*PIN["m4"])).insert(pya.Text(net, grid(x0 + 0.25), grid(yt)))
+
+os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
+ly.write(OUT)
+print("sw_drv: %.1f x %.1f um = %.0f um2, %d devices, %d nets, written to %s"
+      % (WIDTH, H, WIDTH * H, len(DEV), len(nets), OUT))
