@@ -2,7 +2,7 @@ blom-ladder en_ctl_blk: EN to ENA and ENAB, their static levels and delays, en_c
 * EN comes from an sg13g2_buf_1 on DVDD (a real edge at DVDD's logic levels): low for 2 us, high
 * from 2 us to 6 us, low again to 10 us. ENA and ENAB each carry 2 pF to AVSS, twice the 1 pF
 * estimated for what they drive: the power-down switches' gates (on ENA about 42 um2, mostly
-* the nine drivers' 10u/0.45u DVDD switches; on ENAB about 55 um2, mostly vi_conv's 0.5u/100u
+* the nine drivers' 10u/0.45u DVDD switches; on ENAB about 60 um2, mostly vi_conv's 0.5u/100u
 * start-up pull-up), under 0.5 pF each, and their lines at 0.2 fF a um, about 0.5 pF more.
 * Levels at the end of each phase (1.9, 5.9 and 9.9 us); delays from EN's 50 % (DVDD / 2) to
 * the output's 50 % (AVDD / 2), on EN's rise and fall. Prints every level and delay, then
