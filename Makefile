@@ -119,7 +119,7 @@ seq_flow:
 # simulate its extraction (make pex). Both are rebuilt when what they are made from changes, so
 # `make test` after `make dnl` does not draw and extract a leaf again.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) klayout -zz
-DRAWN   := ladder_core
+DRAWN   := ladder_core sw_drv out_load en_ctl
 GDS     := $(DRAWN:%=build/gds/%.gds)
 layout: $(GDS)
 
@@ -147,19 +147,20 @@ docs/%.png: build/gds/%.gds layout/png.py
 	GDS=$< PNG=$@ $(KLAYOUT) -r layout/png.py
 
 # What .ci/run calls: build everything, then the measurement scripts' tests (tests/run_tests.py,
-# Python's unittest) and the project's sign-off: the drawn ladder_core alone (drc, lvs, pex and its
-# split row) and the whole macro, whose rows simulate that extracted ladder. The script tests and
-# ladder_core's sign-off (a few minutes, on one or two cores) run beside the macro's (about half
-# an hour on eight): their logs, in build/test, are printed after it. All three run; the target
-# fails if any fails.
+# Python's unittest) and the project's sign-off: each drawn leaf alone (signoff/NAME.toml: drc,
+# lvs, pex and its block row) and the whole macro, whose rows simulate the extracted leaves. The
+# script tests and the leaves' sign-offs (a few minutes, one after another on one core) run beside
+# the macro's (about half an hour on eight): their logs, in build/test, are printed after it. All
+# run; the target fails if any fails.
 test: deps netlists rtl model pex
 	@mkdir -p build/test; status=0; \
 	  $(PYTHON) tests/run_tests.py > build/test/unit.log 2>&1 & unit=$$!; \
-	  signoff run signoff/ladder_core.toml > build/test/ladder_core.log 2>&1 & ladder=$$!; \
+	  ( s=0; for c in $(DRAWN); do signoff run -j 1 signoff/$$c.toml > build/test/$$c.log 2>&1 || s=1; done; exit $$s ) & leaves=$$!; \
 	  signoff run $(CONFIG) || status=$$?; \
 	  wait $$unit || status=1; echo "== tests/run_tests.py (build/test/unit.log)"; cat build/test/unit.log; \
-	  wait $$ladder || status=1; echo "== signoff run signoff/ladder_core.toml (build/test/ladder_core.log)"; \
-	  cat build/test/ladder_core.log; exit $$status
+	  wait $$leaves || status=1; \
+	  for c in $(DRAWN); do echo "== signoff run signoff/$$c.toml (build/test/$$c.log)"; cat build/test/$$c.log; done; \
+	  exit $$status
 
 # The measurement scripts' tests alone (about a minute).
 unit: deps

@@ -37,7 +37,7 @@ DEV = {
     "MNA2": ("nmosHV", 1, 0.45, 1, "NA", "NX", "AVSS", "AVSS"),
     "MNB1": ("pmosHV", 8, 0.45, 1, "NB", "NA", "AVDD", "AVDD"),
     "MNB2": ("nmosHV", 4, 0.45, 1, "NB", "NA", "AVSS", "AVSS"),
-    "MON1": ("pmosHV", 10.25, 0.45, 2, "GN", "NB", "VSWH", "VSWH"),
+    "MON1": ("pmosHV", 20.5, 0.45, 4, "GN", "NB", "VSWH", "VSWH"),
     "MON2": ("nmosHV", 2.56, 0.45, 1, "GN", "NB", "AVSS", "AVSS"),
     "MP8": ("pmosHV", 0.3, 1.5, 1, "PY", "PX", "AVDD", "AVDD"),
     "MP7": ("pmosHV", 0.3, 1.5, 1, "PX", "PY", "AVDD", "AVDD"),
@@ -51,7 +51,7 @@ DEV = {
     "MPA2": ("nmosHV", 1, 0.45, 1, "PA", "PX", "AVSS", "AVSS"),
     "MPB1": ("pmosHV", 8, 0.45, 1, "PB", "PA", "AVDD", "AVDD"),
     "MPB2": ("nmosHV", 4, 0.45, 1, "PB", "PA", "AVSS", "AVSS"),
-    "MOP1": ("pmosHV", 10.25, 0.45, 2, "GP", "PB", "VSWH", "VSWH"),
+    "MOP1": ("pmosHV", 20.5, 0.45, 4, "GP", "PB", "VSWH", "VSWH"),
     "MOP2": ("nmosHV", 2.56, 0.45, 1, "GP", "PB", "AVSS", "AVSS"),
     "MTA4": ("pmosHV", 0.3, 1, 1, "AH", "AL", "AVDD", "AVDD"),
     "MTA3": ("pmosHV", 0.3, 1, 1, "AL", "AH", "AVDD", "AVDD"),
@@ -179,8 +179,8 @@ def mos(name, x, y):
         if not on_tie:
             pad(s, xs[0], y + wf / 2, hy)
         pad(d, xs[1], y + wf / 2, hy)
-    else:                                   # two fingers: sources outside, the drain between
-        for sel, net, yc in ((xs[0::2], s, y + 0.6), (xs[1:2], d, top_y - 0.6))[on_tie:]:
+    else:                                   # fingers: sources on the even strips, drains between
+        for sel, net, yc in ((xs[0::2], s, y + 0.6), (xs[1::2], d, top_y - 0.6))[on_tie:]:
             for xi in sel:
                 box("m1", xi - 0.145, yc - 0.225, xi + 0.145, yc + 0.225)
                 via("v1", xi, yc)
@@ -276,7 +276,7 @@ nets = {}
 for net, x0, x1, yy in terms:
     nets.setdefault(net, []).append((x0, x1, yy))
 want = {n: sum(t[2] for t in ts) / len(ts) for n, ts in nets.items()}
-spans = {n: [min(t[0] for t in ts) - 1.5, max(t[1] for t in ts) + 1.5] for n, ts in nets.items()}
+spans = {n: [min(t[0] for t in ts) - 2.5, max(t[1] for t in ts) + 2.5] for n, ts in nets.items()}
 # DVSS and DVDDG also reach the MIM (CDG, below) at the cell's left edge: DVSS under its bottom plate,
 # DVDDG past the plate's right edge to the top plate's island.
 CAP, CAP_X = 8.0, 1.0
@@ -316,7 +316,7 @@ def route(tracks):
         y0, y1 = min(yy, yt), max(yy, yt)
         if x0 == x1:                         # a pad: its own column, or a short stub to a free one
             xd = None
-            for dx in sorted((k * 0.5 for k in range(-8, 9)), key=abs):
+            for dx in sorted((k * 0.5 for k in range(-12, 13)), key=abs):
                 lo, hi = min(x0, x0 + dx), max(x0, x0 + dx)
                 if t0 + 0.3 <= x0 + dx <= t1 - 0.3 and free(x0 + dx, y0, y1) and (dx == 0 or m2_free(net, lo - 0.15, yy - 0.15, hi + 0.15, yy + 0.15)):
                     xd = x0 + dx
