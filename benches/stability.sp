@@ -5,9 +5,10 @@ blom-ladder stability bench: phase margin of every feedback loop of the macro
 * Tv = -v(driver side) / v(load side); a current run (1 A AC into the break node, the source
 * at 0 V AC) gives Ti = -i(driver side) / i(load side); the loop gain is
 * T = (Tv Ti - 1) / (Tv + Ti + 2), exact whatever the impedances at the break.
-* Loops: vi_conv's op-amp loop, broken by VLOOP between VX (the follower's source, the driver)
-* and VXI (the op-amp's inverting input, the load); cas_bias's VSWH regulator, broken by Vfb
-* between VSWH (the pass device's drain, the driver) and FB (the error amplifier's input).
+* Loops: vi_conv's op-amp loop, broken by the top level's vloop between vi_conv's pins VX (the
+* follower's source, the driver) and VXI (the op-amp's inverting input, the load); cas_bias's
+* VSWH regulator, broken by the top level's vfb between cas_bias's pins VSWH (the pass device's
+* drain, the driver) and FB (the error amplifier's input).
 * Prints pm_deg_LOOP and ugf_hz_LOOP for each loop (vi, sw) and pm_deg, the smallest margin.
 .include benches/macro_tb.spice
 .include benches/st_idle.spice
@@ -27,20 +28,20 @@ vd2 iD2 0 dc 0
 vd1 iD1 0 dc 0
 vd0 iD0 0 dc 0
 * current injection into the break node of vi_conv's loop (0 A until the current run)
-iinj_vi 0 xdut.xvi.VX dc 0 ac 0
+iinj_vi 0 xdut.VX dc 0 ac 0
 iinj_sw 0 xdut.VSWH dc 0 ac 0
 * KLU with rshunt=1e12 (1 pS from each node to ground): docs/failures.md, F3
 .options method=gear reltol=1e-4 klu rshunt=1e12
 .control
 * vi_conv: voltage injection
-alter @v.xdut.xvi.vloop[acmag] = 1
+alter @v.xdut.vloop[acmag] = 1
 ac dec 20 1k 1g
-let tv = -v(xdut.xvi.vx) / v(xdut.xvi.vxi)
+let tv = -v(xdut.vx) / v(xdut.vxi)
 * current injection: the source's current flows from VX through it into VXI (the load side)
-alter @v.xdut.xvi.vloop[acmag] = 0
+alter @v.xdut.vloop[acmag] = 0
 alter @iinj_vi[acmag] = 1
 ac dec 20 1k 1g
-let ix = i(v.xdut.xvi.vloop)
+let ix = i(v.xdut.vloop)
 let ti = -(1 - ix) / ix
 let t = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
 let tdb = db(t)
@@ -53,13 +54,13 @@ echo "pm_deg_vi = $&pm_vi"
 set pmvi = "$&pm_vi"
 alter @iinj_vi[acmag] = 0
 * cas_bias: VSWH regulator, the same two runs
-alter @v.xdut.xcb.vfb[acmag] = 1
+alter @v.xdut.vfb[acmag] = 1
 ac dec 20 1k 1g
-let tv = -v(xdut.vswh) / v(xdut.xcb.fb)
-alter @v.xdut.xcb.vfb[acmag] = 0
+let tv = -v(xdut.vswh) / v(xdut.fb)
+alter @v.xdut.vfb[acmag] = 0
 alter @iinj_sw[acmag] = 1
 ac dec 20 1k 1g
-let ix = i(v.xdut.xcb.vfb)
+let ix = i(v.xdut.vfb)
 let ti = -(1 - ix) / ix
 let t = (ac3.tv * ti - 1) / (ac3.tv + ti + 2)
 let tdb = db(t)

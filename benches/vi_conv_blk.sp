@@ -17,7 +17,8 @@ vmeas AVDD avdd_c 0
 
 vref VREF 0 dc 0.6 ac 1
 
-xvi AVDD 0 VREF IREF IBIAS ITH AVDD 0 vi_conv
+* the loop closed: the cell's loop-break pins VX and VXI joined on one net
+xvi AVDD 0 VREF IREF IBIAS ITH AVDD 0 VX VX vi_conv
 
 * IREF into the reference-diode stand-in, through an ammeter
 viref IREF ird 0
@@ -59,14 +60,14 @@ xq5 q4 0 ru5
 .control
 set filetype=binary
 * transient: start-up, quiet, ripple
-save i(vmeas) i(viref) i(vib) i(vith) i(vrr) v(xvi.vx) v(xvi.vg)
+save i(vmeas) i(viref) i(vib) i(vith) i(vrr) v(vx) v(xvi.vg)
 tran 5n 70u 0 5n
 meas tran iref_q avg i(viref) from=55u to=60u
 meas tran ibias_q avg i(vib) from=55u to=60u
 meas tran ith_q avg i(vith) from=55u to=60u
 meas tran iavdd_q avg i(vmeas) from=55u to=60u
 meas tran irr_q avg i(vrr) from=55u to=60u
-meas tran vx_q avg v(xvi.vx) from=55u to=60u
+meas tran vx_q avg v(vx) from=55u to=60u
 meas tran iref_su find i(viref) at=20u
 meas tran iref_hi max i(viref) from=64u to=70u
 meas tran iref_lo min i(viref) from=64u to=70u
@@ -89,9 +90,9 @@ echo "iref_ripple_pct = $&iref_ripple_pct"
 * the closed-loop H = v(vx)/v(vref) = A/(1+A), and the loop gain A = H/(1-H); the
 * roots of 1+A are the closed loop's poles. No element is inserted in the cell.
 destroy all
-save v(xvi.vx) v(vref)
+save v(vx) v(vref)
 ac dec 50 1 1g
-let hcl = v(xvi.vx)/v(vref)
+let hcl = v(vx)/v(vref)
 let aloop = hcl/(1-hcl)
 let amag = db(aloop)
 let aph = 180/pi*cph(aloop)

@@ -12,7 +12,8 @@ Reference VRS = the replica stack (MB2, MR2, the VCAS stack's copy) plus 8 uA x 
 Error amplifier MI1/MI2 with the mirror ML1/ML2 and RA drives the PMOS pass device MPS; MBL bleeds 24 uA so MPS
 always has gm. The reservoir (MCR + CR, ~129 pF) supplies the fast charge of a code step (at 127 -> 128, about 0.66 pC
 through the drivers within ~2 ns: the switch gates and their lines); the loop (crossover ~5 MHz) restores VSWH. Dominant pole: VSWH.
-Vfb (0 V) joins VSWH to the error amplifier's feedback gate FB: the break point of the loop's phase-margin run.} -400 -490 0 0 0.2 0.2 {}
+VSWH (the pass device's drain) and FB (the error amplifier's feedback gate) are two pins, joined at the top level
+through the 0 V source that the stability bench opens: the loop's break point (design review, DR16).} -400 -490 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -400 -275 0 0 {name=p2 lab=AVSS}
 C {iopin.sym} -400 -250 0 0 {name=p3 lab=IBIAS}
@@ -20,6 +21,7 @@ C {iopin.sym} -400 -225 0 0 {name=p4 lab=VCAS}
 C {iopin.sym} -400 -200 0 0 {name=p5 lab=VSWH}
 C {iopin.sym} -400 -175 0 0 {name=p6 lab=ENA}
 C {iopin.sym} -400 -150 0 0 {name=p7 lab=ENAB}
+C {iopin.sym} -400 -125 0 0 {name=p8 lab=FB}
 C {sg13g2_pr/sg13_hv_nmos.sym} -60 100 0 1 {name=M0 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -80 130 0 0 {name=l1 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} -80 100 0 0 {name=l2 sig_type=std_logic lab=AVSS}
@@ -174,15 +176,15 @@ C {lab_pin.sym} 2220 70 0 1 {name=l44 sig_type=std_logic lab=AVSS}
 T {MBL bleed: 3 units of M0, 24 uA. The drivers draw
 no static current, so this keeps MPS conducting
 (gm ~0.2 mS) and sets the loop's crossover} 2060 150 0 0 0.15 0.15 {}
-C {vsource.sym} 2000 0 1 0 {name=Vfb value=0 savecurrent=false}
+C {lab_pin.sym} 2030 0 0 0 {name=l45b sig_type=std_logic lab=VSWH}
 N 1970 0 1940 0 {}
 C {lab_pin.sym} 1970 0 0 1 {name=l45 sig_type=std_logic lab=FB}
 N 2030 0 2060 0 {}
 N 2060 0 2060 -60 {}
 N 2060 -60 2220 -60 {}
-T {Vfb: 0 V, the loop's
-break point (FB side:
-the feedback gate)} 1960 -50 0 0 0.15 0.15 {}
+T {FB and VSWH: two pins,
+the loop's break point
+(joined at the top level)} 1960 -50 0 0 0.15 0.15 {}
 N 2220 -60 2360 -60 {}
 N 2360 -60 2360 30 {}
 N 2360 30 2380 30 {}

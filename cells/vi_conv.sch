@@ -12,8 +12,8 @@ whose gates VG (mains) and VC (cascodes) are shared by every output as separate 
 IREF = 8 units, IBIAS = 2 units, ITH = 1 unit, op-amp tail = 2 units, gain-stage load = 2 units.
 Start-up: MPU/MSN sense the op-amp's bias; with no current SU rises and MSU pulls VGD (and VG) low,
 so the state with no current is not an equilibrium and the loop has one operating point.
-VLOOP (0 V) joins VX to the op-amp's inverting input VXI: the break point of the loop's
-phase-margin run (stability bench).} -600 -1060 0 0 0.2 0.2 {}
+VX (the follower's source) and VXI (the op-amp's inverting input) are two pins, joined at the top level
+through the 0 V source that the stability bench opens: the loop's break point (design review, DR16).} -600 -1060 0 0 0.2 0.2 {}
 C {iopin.sym} -900 -700 0 0 {name=p1 lab=AVDD}
 C {iopin.sym} -900 -675 0 0 {name=p2 lab=AVSS}
 C {iopin.sym} -900 -650 0 0 {name=p3 lab=VREF}
@@ -22,6 +22,8 @@ C {iopin.sym} -900 -600 0 0 {name=p5 lab=IBIAS}
 C {iopin.sym} -900 -575 0 0 {name=p6 lab=ITH}
 C {iopin.sym} -900 -550 0 0 {name=p7 lab=ENA}
 C {iopin.sym} -900 -525 0 0 {name=p8 lab=ENAB}
+C {iopin.sym} -900 -500 0 0 {name=p9 lab=VX}
+C {iopin.sym} -900 -475 0 0 {name=p10 lab=VXI}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -600 0 0 {name=MP0 l=14u w=14u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l7 sig_type=std_logic lab=AVDD}
 C {lab_pin.sym} -20 -600 0 0 {name=l8 sig_type=std_logic lab=VGD}
@@ -212,11 +214,6 @@ the Miller zero moves into the left half plane
 and lifts the phase at crossover (fast corner)} 1730 -380 0 0 0.15 0.15 {}
 T {Cc 1 pF: crossover ~5 MHz, loop gain
 at 1 MHz rejects AVDD ripple on VX} 1730 -240 0 0 0.15 0.15 {}
-C {vsource.sym} 700 -150 0 0 {name=VLOOP value=0 savecurrent=false}
-C {lab_pin.sym} 700 -180 0 1 {name=l82 sig_type=std_logic lab=VX}
-C {lab_pin.sym} 700 -120 0 1 {name=l83 sig_type=std_logic lab=VXI}
-T {VLOOP: 0 V, the loop's break point
-for the phase-margin run} 730 -160 0 0 0.15 0.15 {}
 T {Power-down (EN low: ENA at AVSS, ENAB at AVDD; architecture, Power-down (EN)). Every path from AVDD into Rset
 is cut by a driven node, none by leakage alone (design review DR15): MPD pulls the mirrors' gate VG to AVDD,
 MOD the op-amp's output (the follower MN0's gate) to AVSS, MSD clamps the start-up node SU to AVSS while

@@ -13,12 +13,18 @@
 + TA7 TA6 TA5 TA4 TA3 TA2 TA1 TA0 TB7 TB6 TB5 TB4 TB3 TB2 TB1 TB0 TT THS STB OUTP OUTN CMP
 * bias: VREF / Rset -> IREF (32 uA, the ladder's reference diode), IBIAS (8 uA), ITH (4 uA)
 xen AVDD AVSS DVDD DVSS EN ENA ENAB en_ctl
-xvi AVDD AVSS VREF IREFV IBIASV ITHV ENA ENAB vi_conv
+xvi AVDD AVSS VREF IREFV IBIASV ITHV ENA ENAB VX VXI vi_conv
+* vi_conv's loop break (design review, DR16): its follower's source VX joins the op-amp's
+* inverting input VXI through this 0 V source, which the stability bench opens
+vloop VX VXI 0
 * current monitors (0 V) on the three bias lines, read by the start-up bench
 vmiref IREFV IREF 0
 vmibias IBIASV IBIAS 0
 vmith ITHV ITH 0
-xcb AVDD AVSS IBIAS VCAS VSWH ENA ENAB cas_bias
+xcb AVDD AVSS IBIAS VCAS VSWH ENA ENAB FB cas_bias
+* cas_bias's loop break (DR16): VSWH joins the error amplifier's feedback gate FB through this
+* 0 V source, which the stability bench opens
+vfb VSWH FB 0
 * the ladder with its cascodes and switches; current monitors (0 V) on its test buses, read by
 * the st_threshold bench (the ladder's TA and TB currents, on its drawn netlist too), and on its
 * outputs, read by the model bench (each leg's current, the loads and the output resistance)
