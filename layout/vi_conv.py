@@ -165,7 +165,8 @@ X0 = 3.0
 rppd(X0, 2.5, 0.5, 243, ["VGD", "VG"], rot=True)                    # RF: filter into VG
 rppd(X0 + 1.5, 5.0, 0.5, 219, ["VGD", "VC"], rot=True)              # RB: cascode bias drop
 rppd(X0 + 3.0, 7.5, 0.5, 117, ["OUT", "nz"], rot=True)              # RZ: Miller zero
-# (each row starts 1.5 um right of the one below, so the heads' drops pass each other)
+# (each row starts 1.5 um right of the one below, so the heads' drops pass each other; their heads
+# reach Metal2 by straps 4 um along the bar, so each drop finds a free place)
 
 # ---- Rset: 25 units in one row, a dummy at each end (same w, l and orientation), joined in series
 # by Metal1 straps between neighbouring heads, VX at RS[24]'s top, AVSS at RS[0]'s bottom.
@@ -184,8 +185,7 @@ for k in range(27):
     if i > 0:                                                       # strap to RS[i-1]: bottom for
         hy = heads[0][1] if (24 - i) % 2 == 0 else heads[1][1]      # even steps, top for odd
         box("m1", x + 0.02, hy - 0.15, x + RP + 1.98, hy + 0.15)
-# RS[0]'s free end must be its bottom: 24 joins are made, alternately bottom and top
-assert (24 - 0) % 2 == 0
+# (24 joins, bottom first, leave RS[0]'s bottom head free for AVSS)
 
 # ---- NMOS devices beside Rset (all sg13_hv_nmos, sizes of the schematic), left to right.
 XN = XR + 27 * RP + 3.0
