@@ -78,12 +78,19 @@ DEV = {
 # the same wiring; the input buffer and the enable devices take the bottom row.
 ROWS = [
     "DVDDG: MI1P MI2P | MI1N MI2N | MH MCB MC2 MTA2 MTB2",
-    "MN1 MN2 MN3 MN4 MN5 MN6 | MP1 MP2 MP3 MP4 MP5 MP6",
-    "MNA2 MNB2 MON2 MRN MTA1 MOTA2 | MPA2 MPB2 MOP2 MRP MTB1 MOTB2",
-    "AVDD: MN8 MN7 MNA1 MNB1 | AVDD: MP8 MP7 MPA1 MPB1",
-    "AVDD: MTA4 MTA3 MTB4 MTB3 | VSWH: MON1 MOTA1 MOTB1 MOP1",
+    "MN1 MN2 MN3 MN4 MN5 MN6 || MP1 MP2 MP3 MP4 MP5 MP6",
+    "MNA2 MNB2 MON2 MRN MTA1 MOTA2 || MPA2 MPB2 MOP2 MRP MTB1 MOTB2",
+    "AVDD: MN8 MN7 MNA1 MNB1 || AVDD: MP8 MP7 MPA1 MPB1",
+    "AVDD: MTA4 MTA3 || AVDD: MTB4 MTB3",
+    "VSWH: MON1 MOTA1 || VSWH: MOP1 MOTB1",
 ]
-TIE_NET = {n: (g.rpartition(":")[0].strip() or "AVSS") for r in ROWS for g in r.split("|")
+# The two halves ("||") are one drawing shifted by HALF: each net of latch N's chain and its twin
+# of latch P's chain get the same track height and the same drops, so that both chains carry the
+# same wiring capacitance and GN and GP move alike (the glitch row rests on their timing).
+TWIN = {"NX": "PX", "NY": "PY", "NA": "PA", "NB": "PB", "net1": "net3", "net2": "net4",
+        "GN": "GP", "GA": "GB"}
+TWIN.update({v: k for k, v in list(TWIN.items())})
+TIE_NET = {n: (g.rpartition(":")[0].strip() or "AVSS") for r in ROWS for g in r.replace("||", "|").split("|")
            for n in g.rpartition(":")[2].split()}   # each device's tie net (its well's, or AVSS)
 assert sorted(TIE_NET) == sorted(DEV)
 
@@ -219,17 +226,14 @@ TIE = 1.0                                    # a tie strip's height
 y = 0.5
 tgo = pya.Region()                           # thick gate oxide, drawn at the end
 wells = {}                                   # NWell by net, drawn at the end
-for spec in ROWS:
-    groups = []
-    for g in spec.split("|"):
-        well, _, devs = g.strip().rpartition(":")
-        groups.append((well.strip() or None, devs.split()))
-    h = max(DEV[n][1] / DEV[n][3] for _, devs in groups for n in devs)
-    y_dev = y + TIE + 1.0
-    x = X0 + 0.7
+HALF = WIDTH / 2                             # the right half's offset
+
+
+def draw_groups(groups, x, x_stop, y, y_dev, h):
+    """Groups of devices from x, their spare width up to x_stop shared out between the devices."""
     ndev = sum(len(d) for _, d in groups)
     natural = sum(activ_width(n) + GATE_RUN + GAP_DEV for _, d in groups for n in d) + 3.4 * (len(groups) - 1)
-    spread = max(0.0, int((WIDTH - 1.0 - natural) / ndev * 100) / 100)   # spare width, shared out
+    spread = max(0.0, int((x_stop - x - natural) / ndev * 100) / 100)
     prev = None
     for well, devs in groups:
         if prev is not None and (well != prev[0] or well is not None):
@@ -251,10 +255,30 @@ for spec in ROWS:
                 pya.Box(grid(x_start - 0.92), grid(y - 0.62), grid(x_edge + 0.1), grid(y_dev + h + 0.7)))
         prev = (well, lv)
         x += 0.8 if lv else 0
-    assert x - spread - GAP_DEV <= WIDTH, "row '%s' is %.1f um wide" % (spec, x - GAP_DEV)
+    if x - spread - GAP_DEV > x_stop:
+        fail("groups %s are %.1f um too wide" % (groups, x - spread - GAP_DEV - x_stop))
+
+
+for spec in ROWS:
+    halves = []
+    for half in spec.split("||"):
+        groups = []
+        for g in half.split("|"):
+            well, _, devs = g.strip().rpartition(":")
+            groups.append((well.strip() or None, devs.split()))
+        halves.append(groups)
+    h = max(DEV[n][1] / DEV[n][3] for groups in halves for _, devs in groups for n in devs)
+    y_dev = y + TIE + 1.0
+    if len(halves) == 1:
+        draw_groups(halves[0], X0 + 0.7, WIDTH, y, y_dev, h)
+    else:                                    # the halves alike, 2.6 um apart at the centre
+        draw_groups(halves[0], X0 + 0.7, X0 + 0.7 + HALF - 2.6, y, y_dev, h)
+        draw_groups(halves[1], X0 + 0.7 + HALF, X0 + 0.7 + 2 * HALF - 2.6, y, y_dev, h)
+        tgo.insert(pya.Box(grid(X0 - 0.3), grid(y - 0.7), grid(X0 + 2 * HALF - 1.5), grid(y_dev + h + 0.7)))
     y = y_dev + h + 1.5
     nxt = ROWS[ROWS.index(spec) + 1] if spec is not ROWS[-1] else ""
-    if {g.rpartition(":")[0].strip() for g in nxt.split("|") if ":" in g} - {w for w, _ in groups}:
+    wells_here = {g.rpartition(":")[0].strip() for g in spec.replace("||", "|").split("|") if ":" in g}
+    if {g.rpartition(":")[0].strip() for g in nxt.replace("||", "|").split("|") if ":" in g} - wells_here:
         y += 2.0                                 # a well new in the next row, 2 um from this row's
 
 H = y                                        # the cell's height
@@ -284,16 +308,22 @@ spans["DVSS"] = [CAP_X, max(spans["DVSS"][1], CAP_X + 3.0)]
 spans["DVDDG"] = [min(spans["DVDDG"][0], CAP_X), max(spans["DVDDG"][1], CAP_X + CAP + 2.5)]
 def assign_tracks(want):
     tracks = {}                              # net: (y, x0, x1)
-    for net in sorted(nets, key=lambda n: -len(nets[n])):
-        x0, x1 = spans[net]
+    for net in sorted(nets, key=lambda n: (-len(nets[n]), n)):
+        if net in tracks:
+            continue
+        group = [net]                        # a net and its twin: one height, unless they overlap
+        if net in TWIN and (spans[TWIN[net]][0] > spans[net][1] + 0.6 or spans[net][0] > spans[TWIN[net]][1] + 0.6):
+            group.append(TWIN[net])
         for k in range(800):
             yt = round(want[net] * 2) / 2 + (k + 1) // 2 * (0.5 if k % 2 else -0.5)
             if 0.8 <= yt <= H - 0.8 and not any(
-                    abs(yt - t[0]) < 0.9 and t[1] < x1 + 0.6 and x0 < t[2] + 0.6 for t in tracks.values()):
+                    abs(yt - t[0]) < 0.9 and t[1] < spans[n][1] + 0.6 and spans[n][0] < t[2] + 0.6
+                    for n in group for t in tracks.values()):
                 break
         else:
             fail("no track for " + net)
-        tracks[net] = (yt, x0, x1)
+        for n in group:
+            tracks[n] = (yt, spans[n][0], spans[n][1])
     return tracks
 
 
@@ -307,32 +337,70 @@ def route(tracks):
         return not any(abs(x - d[0]) < 0.5 and d[1] < y1 + 0.85 and y0 < d[2] + 0.85 for d in drops)
 
     def m2_free(net, x0, y0, x1, y1):
-        return not any(n != net and b[0] < x1 + 0.22 and x0 < b[2] + 0.22 and b[1] < y1 + 0.22
-                       and y0 < b[3] + 0.22 for n, b in shapes)
+        """No other Metal2 within 0.22 um of a stub, but the pad or strap that it leaves."""
+        return not any(b[0] < x1 + 0.22 and x0 < b[2] + 0.22 and b[1] < y1 + 0.22 and y0 < b[3] + 0.22
+                       and not (n == net and b[0] <= x1 and x0 <= b[2] and b[1] <= y1 and y0 <= b[3])
+                       for n, b in shapes)
 
-    # pads first, the longest drops first; then the straps, each at its freest place
-    for net, x0, x1, yy in sorted(terms, key=lambda t: (t[1] != t[2], -abs(t[3] - tracks[t[0]][0]))):
+    def partner(t):
+        """A terminal's twin in the right half: the twin net's terminal HALF to the right."""
+        net, x0, x1, yy = t
+        if net not in TWIN or x0 >= X0 + 0.7 + HALF - 1.0:
+            return None
+        p = (TWIN[net], round(x0 + HALF, 3), round(x1 + HALF, 3), yy)
+        return p if p in term_set else None
+
+    term_set = {(n, round(a, 3), round(b, 3), yy) for n, a, b, yy in terms}
+    twins = {}
+    for t in terms:
+        p = partner((t[0], round(t[1], 3), round(t[2], 3), t[3]))
+        if p is not None:
+            twins[(t[0], round(t[1], 3), round(t[2], 3), t[3])] = p
+    done = set(twins.values())
+
+    def options(t):
+        """The drop places of a terminal, nearest first: (x, Metal2 stub or None)."""
+        net, x0, x1, yy = t
         yt, t0, t1 = tracks[net]
-        y0, y1 = min(yy, yt), max(yy, yt)
         if x0 == x1:                         # a pad: its own column, or a short stub to a free one
-            xd = None
             for dx in sorted((k * 0.5 for k in range(-12, 13)), key=abs):
-                lo, hi = min(x0, x0 + dx), max(x0, x0 + dx)
-                if t0 + 0.3 <= x0 + dx <= t1 - 0.3 and free(x0 + dx, y0, y1) and (dx == 0 or m2_free(net, lo - 0.15, yy - 0.15, hi + 0.15, yy + 0.15)):
-                    xd = x0 + dx
-                    break
-            if xd is not None and xd != x0:
-                stub = (min(x0, xd) - 0.15, yy - 0.15, max(x0, xd) + 0.15, yy + 0.15)
-                stubs.append((net, stub))
-                shapes.append((net, stub))
-        else:
+                if t0 + 0.3 <= x0 + dx <= t1 - 0.3:
+                    stub = None if dx == 0 else (min(x0, x0 + dx) - 0.15, yy - 0.15, max(x0, x0 + dx) + 0.15, yy + 0.15)
+                    yield dx, stub
+        else:                                # a strap: any place along it, the middle first
             mid = (x0 + x1) / 2
-            cands = sorted((x0 + k * 0.25 for k in range(int((x1 - x0) / 0.25) + 1)), key=lambda c: abs(c - mid))
-            xd = next((c for c in cands if free(c, y0, y1)), None)
-        if xd is None:
-            missed.append((net, yy))
-        else:
-            drops.append((xd, y0, y1, yy))
+            for c in sorted((x0 + k * 0.25 for k in range(int((x1 - x0) / 0.25) + 1)), key=lambda c: abs(c - mid)):
+                yield c - x0, None
+
+    def fits(t, dx, stub):
+        net, x0, x1, yy = t
+        yt = tracks[net][0]
+        return free(x0 + dx, min(yy, yt), max(yy, yt)) and (stub is None or m2_free(net, *stub))
+
+    # pads first, the longest drops first; then the straps; a terminal and its twin together
+    for t in sorted(terms, key=lambda t: (t[1] != t[2], -abs(t[3] - tracks[t[0]][0]))):
+        key = (t[0], round(t[1], 3), round(t[2], 3), t[3])
+        if key in done:
+            continue
+        group = [t] + ([twins[key]] if key in twins else [])
+        choice = None
+        for dx, stub in options(t):
+            if all(fits(g, dx, None if stub is None else (stub[0] + g[1] - t[1], stub[1], stub[2] + g[1] - t[1], stub[3]))
+                   for g in group):
+                choice = (dx, stub)
+                break
+        if choice is None:
+            missed.extend((g[0], g[3]) for g in group)
+            continue
+        dx, stub = choice
+        for g in group:
+            net, x0, x1, yy = g
+            yt = tracks[net][0]
+            if stub is not None:
+                s2 = (stub[0] + x0 - t[1], stub[1], stub[2] + x0 - t[1], stub[3])
+                stubs.append((net, s2))
+                shapes.append((net, s2))
+            drops.append((x0 + dx, min(yy, yt), max(yy, yt), yy))
     return drops, stubs, missed
 
 
@@ -377,6 +445,10 @@ for attempt in range(400):
 else:
     fail("no drop for %s" % missed)
 print("sw_drv: routed at attempt %d" % attempt)
+for i, (xa, ya0, ya1, _) in enumerate(drops):             # no two drops too close (a check)
+    for xb, yb0, yb1, _ in drops[i + 1:]:
+        if abs(xa - xb) < 0.5 and ya0 < yb1 + 0.85 and yb0 < ya1 + 0.85:
+            fail("drops at %.2f and %.2f collide" % (xa, xb))
 for net, b in stubs:
     m2box(net, *b)
 for xd, y0, y1, yy in drops:

@@ -10,6 +10,8 @@
 # Wiring, as in layout/ladder_core.py: every terminal on a Metal2 pad or strap, one horizontal
 # Metal4 track a net, a straight Metal3 drop from each terminal to its track.
 import os
+import sys
+
 import pya
 
 UM = 1000
@@ -28,6 +30,12 @@ top = ly.create_cell("vi_conv")
 pcells = {}
 terms = []                      # (net, x0, x1, y): a Metal2 strap (x0 < x1) or pad (x0 == x1)
 blocks = []                     # Metal4 places taken by via stacks to the MIMs: (y, x0, x1)
+
+
+def fail(message):
+    """Stops with exit status 1 (KLayout ends a script that raises SystemExit with status 0)."""
+    sys.stderr.write("%s: %s\n" % (os.path.basename(OUT), message))
+    sys.exit(1)
 
 
 def grid(v):
@@ -313,7 +321,7 @@ for net in sorted(nets, key=lambda n: -len(nets[n])):
                 abs(yt - t[0]) < 1.0 and t[1] < span[1] + 1 and span[0] < t[2] + 1 for t in tracks.values()):
             break
     else:
-        raise SystemExit("no track for " + net)
+        fail("no track for " + net)
     tracks[net] = (yt, span[0], span[1])
 
 drops = []
