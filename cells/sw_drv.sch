@@ -26,13 +26,13 @@ C {iopin.sym} -700 -200 0 0 {name=p9 lab=GN}
 C {iopin.sym} -700 -180 0 0 {name=p10 lab=GA}
 C {iopin.sym} -700 -160 0 0 {name=p11 lab=GB}
 T {DVDD input buffer (lv) on DVDDG, DVDD through the header MH, returned to DVSS, the logic ground (NMOS bodies on the substrate, AVSS). D2 sets latch N (D up), DB sets latch P (D down).} -420 -230 0 0 0.15 0.15 {}
-T {MI1P 1.35u against MI1N 1u: DB rises as late after D falls as D2 rises} -420 -210 0 0 0.15 0.15 {}
-T {after D rises (two stages), so D up and D down reach the latches together} -420 -195 0 0 0.15 0.15 {}
-T {(within 7 ps at typ, slow and fast).} -420 -180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -120 0 0 {name=MI1P l=0.13u w=1.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MI1P 4.05u against MI1N 3u: DB rises as late after D falls as D2 rises after D rises (two stages), so D up and D down} -420 -210 0 0 0.15 0.15 {}
+T {reach the latches together. All four at three times the first cut's widths (MI2P 6u, MI2N 3u): the drawn routes put} -420 -195 0 0 0.15 0.15 {}
+T {about 10 fF on DB and on D2, and the one stage between their paths then moved with the corner (glitch row).} -420 -180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -120 0 0 {name=MI1P l=0.13u w=4.05u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -280 -150 0 1 {name=l1 sig_type=std_logic lab=DVDDG}
 C {lab_pin.sym} -280 -120 0 1 {name=l2 sig_type=std_logic lab=DVDDG}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -20 0 0 {name=MI1N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -20 0 0 {name=MI1N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 10 0 1 {name=l3 sig_type=std_logic lab=DVSS}
 C {lab_pin.sym} -280 -20 0 1 {name=l4 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} -400 -70 0 0 {name=l5 sig_type=std_logic lab=D}
@@ -44,10 +44,10 @@ N -280 -70 -280 -50 {}
 N -280 -70 -230 -70 {}
 N -230 -70 -180 -70 {}
 C {lab_pin.sym} -230 -70 0 1 {name=l6 sig_type=std_logic lab=DB}
-C {sg13g2_pr/sg13_lv_pmos.sym} -160 -120 0 0 {name=MI2P l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -160 -120 0 0 {name=MI2P l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -140 -150 0 1 {name=l7 sig_type=std_logic lab=DVDDG}
 C {lab_pin.sym} -140 -120 0 1 {name=l8 sig_type=std_logic lab=DVDDG}
-C {sg13g2_pr/sg13_lv_nmos.sym} -160 -20 0 0 {name=MI2N l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -160 -20 0 0 {name=MI2N l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -140 10 0 1 {name=l9 sig_type=std_logic lab=DVSS}
 C {lab_pin.sym} -140 -20 0 1 {name=l10 sig_type=std_logic lab=AVSS}
 N -180 -120 -180 -70 {}

@@ -97,8 +97,8 @@ corner crossings outside the locked corners in docs/corners.md.
    * - DR16
      - Monitors and loop breaks cannot move into the harness; LVS refuses a drawn loop break
      - high
-     - Loop breaks become leaf pins when vi_conv and cas_bias are drawn
-     - not built yet: the leaves are schematics (signoff/pending DR16)
+     - Loop breaks became leaf pins: vi_conv's VX and VXI, cas_bias's FB, joined at the top level through vloop and vfb, which the stability bench opens
+     - stability row (both loops' margins, on the extracted leaves); vi_conv_blk and cas_bias's rows on each leaf alone
    * - DR17
      - Wake-up left out the ladder's 300 pF gate line
      - low

@@ -21,10 +21,10 @@ OUT = os.environ.get("GDS", "build/gds/sw_drv.gds")
 
 # ---- Devices: name, kind, w, l, ng, (drain, gate, source, bulk) as in the schematic.
 DEV = {
-    "MI1P": ("pmos", 1.35, 0.13, 1, "DB", "D", "DVDDG", "DVDDG"),
-    "MI1N": ("nmos", 1, 0.13, 1, "DB", "D", "DVSS", "AVSS"),
-    "MI2P": ("pmos", 2, 0.13, 1, "D2", "DB", "DVDDG", "DVDDG"),
-    "MI2N": ("nmos", 1, 0.13, 1, "D2", "DB", "DVSS", "AVSS"),
+    "MI1P": ("pmos", 4.05, 0.13, 1, "DB", "D", "DVDDG", "DVDDG"),
+    "MI1N": ("nmos", 3, 0.13, 1, "DB", "D", "DVSS", "AVSS"),
+    "MI2P": ("pmos", 6, 0.13, 1, "D2", "DB", "DVDDG", "DVDDG"),
+    "MI2N": ("nmos", 3, 0.13, 1, "D2", "DB", "DVSS", "AVSS"),
     "MN8": ("pmosHV", 0.3, 1.5, 1, "NY", "NX", "AVDD", "AVDD"),
     "MN7": ("pmosHV", 0.3, 1.5, 1, "NX", "NY", "AVDD", "AVDD"),
     "MN4": ("nmosHV", 1, 0.45, 1, "NY", "PA", "AVSS", "AVSS"),

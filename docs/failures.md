@@ -503,3 +503,56 @@ of e18ca73, 194 in d527900's, 201 in 756b739's, 216 in f6650db's. A fifth CI run
 8281542 (the same circuits, benches and configuration as f6650db, docs and comments changed),
 printed the same figures in 27.7 minutes and 192 CPU-minutes: within the budget, but one of the
 two runs of these decks was not, so the budget stays open until runs meet it with a margin.
+
+F51. sw_drv drawn once with the MSB leg's output stage (its W parameter gone): the glitch row on
+the schematic went from 9.2 pV*s at typ to 11.6 at fast and 10.9 at slow (`signoff sim
+signoff/blom_ladder.toml glitch --corner C`), the light legs' gates now moving well before the
+MSB's. Attempts, each at fast: the pull-down MON2/MOP2 2x (12.0) and 4x (12.3) and halved (14.0),
+all worse; the pull-up MON1/MOP1 2x, 20.5 um in four fingers: 6.8 at fast, 9.07 at slow, 9.3 at
+typ, kept. The rising gate (make) sets when a leg's current moves.
+
+F52. The drawn sw_drv, extracted: its first layout (one track a net, the tracks' heights shaken by
+fixed seeds until every drop found a column) doubled the block bench's delay, 1.12 to 2.16 ns
+up and 2.25 down at typ: the latches' nodes, paced by 0.3 um pull-ups, carry the routes' capacitance,
+and latch N's and latch P's routes differed, so D's up and down edges reached the gates 90 ps
+apart. The macro's glitch at typ: 22.6 pV*s. Fix: the two chains drawn as two halves, one drawing
+shifted, each net and its twin on one track height with their drops in the same places (NA and
+PA, which cross between the halves, on tracks of their own): up and down 2.629 and 2.648 ns, the
+glitch at typ 11.96 pV*s (schematic 9.3). Further attempts on the input buffer, whose up path
+(D2) has one LV stage more than its down path (DB): MI1P 1.6 um in place of 1.35 (the block bench's
+up and down delays then equal to 0.5 ps) gave 20.6 at typ; 1.2 um gave 5.58 at typ but 13.97 at fast;
+1.05 um 3.78 at typ, 9.14 at fast, 15.8 at slow; so the skew between the MSB's up edge and the
+light legs' down edges moves with the corner by about one LV stage's delay on a routed node. A pass
+gate in DB's path (two stages on both paths; 1, 2, 4 and 8 um) gave 56, 40, 38 and 52 at typ.
+Fix: the four input-buffer devices at three times their widths (MI1P 4.05, MI1N 3, MI2P 6, MI2N 3
+um), so that the routes' 10 fF on DB and D2 weigh little: 5.32 at typ, 5.66 at fast, 4.98 at slow
+(`signoff sim signoff/blom_ladder.toml glitch --corner C`, every leaf but st_comp extracted).
+
+F53. KLayout ends a script that raises SystemExit with exit status 0, silently: a layout script
+that found no track for a net would have left make's recipe passing. Fix: each layout script stops
+through fail(), which writes the message and exits with status 1.
+
+F54. DRC of the first sw_drv layout: gate bars' Metal1 0.16 um from the strips' ends (M1.b, 0.18),
+pads under M1.d's 0.09 um2, drops under M3.d's 0.144 um2, a moved drop's Via3 past its track's end
+(M4.c1), ntap ends 0.4 um inside the well (NW.e1, 0.62 in thick oxide), thick oxide 0.4 um apart
+between rows (TGO.e, 0.86), and PCells off the 5 nm grid where the row's spare width was shared
+out. Fixes: the bars 0.20 um off, 0.29 x 0.33 um pads, drops at least 0.6 um long, drops kept
+inside their track's span, taps 0.55 um short of the well's edge, thick oxide and wells drawn as
+merged regions (gaps under 0.86 um and under 2 um of one net filled; two nets' wells 2 um apart
+or the script fails), and positions rounded to 10 nm. The twin tracks' first cut put NA and PA,
+whose spans overlap, on one height: LVS found them shorted; a net and its twin share a height only
+where their spans are apart.
+
+F55. The other leaves' layouts (out_load, en_ctl, vi_conv, cas_bias): en_ctl's lone 0.3 x 0.4 um
+port pads under M2.d's 0.144 um2 (now 0.6 um long); vi_conv's input pair and mirror row PMOS more
+than 20 um from a well tie (LU.a; ties at both ends of the pair and along the mirror well);
+cas_bias's bent rppd RA and RS 1.2 and 2.3 % long in LVS, the PCell's l being one segment's length
+with 2w + 0.18 um added a bend (segment (L - b (2w + 0.18)) / (b + 1), on the 10 nm grid); a gate
+bar's Metal1 0.17 um from the strips (M1.b, now 0.20); a moved drop's Via3 past its track's end
+(M4.c1; tracks now run 2.5 um past their outermost terminals). A block bench that included the
+kit's standard-cell file defined sg13g2_buf_1 twice beside signoff's own; the include went.
+
+F56. The dnl bench with the first sw_drv extraction (F52): every run at typ, nominal and ten
+samples, stopped with 'timestep too small' (nodes vref and vdvdd#branch, 6.4 and 12.1 us), and
+with the schematic sw_drv in its place the nominal run passed (DNL 0.1405 LSB). With the second
+layout's extraction the nominal run at typ passes again (0.1405 LSB).
