@@ -375,13 +375,15 @@ C {lab_pin.sym} 280 330 0 0 {name=l318 sig_type=std_logic lab=ENAB}
 C {lab_pin.sym} 320 330 0 1 {name=l319 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 320 360 0 1 {name=l320 sig_type=std_logic lab=AVSS}
 T {MRP 0.5u/0.45u} 340 380 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} -450 330 0 0 {name=CDG model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -450 330 0 0 {name=CDG model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -450 300 0 1 {name=l321 sig_type=std_logic lab=DVDDG}
 C {lab_pin.sym} -450 360 0 1 {name=l322 sig_type=std_logic lab=DVSS}
-T {CDG: MIM 8 um x 8 um, about 90 fF,
+T {CDG: MIM 14 um x 14 um, about 280 fF,
 the gated rail's decoupling: it holds
 DVDDG through an edge's charge (about
-12 fC), and without it the rail had
+12 fC with the first cut's buffer, three
+times that at its present widths, which
+took 8 um x 8 um to 14), and without it the rail had
 almost no capacitance and ngspice
 stopped with 'timestep too small'
 at input edges (docs/failures.md F48)} -640 390 0 0 0.15 0.15 {}

@@ -303,7 +303,7 @@ want = {n: sum(t[2] for t in ts) / len(ts) for n, ts in nets.items()}
 spans = {n: [min(t[0] for t in ts) - 2.5, max(t[1] for t in ts) + 2.5] for n, ts in nets.items()}
 # DVSS and DVDDG also reach the MIM (CDG, below) at the cell's left edge: DVSS under its bottom plate,
 # DVDDG past the plate's right edge to the top plate's island.
-CAP, CAP_X = 8.0, 1.0
+CAP, CAP_X = 14.0, 1.0
 spans["DVSS"] = [CAP_X, max(spans["DVSS"][1], CAP_X + 3.0)]
 spans["DVDDG"] = [min(spans["DVDDG"][0], CAP_X), max(spans["DVDDG"][1], CAP_X + CAP + 2.5)]
 def assign_tracks(want):
@@ -458,7 +458,7 @@ for xd, y0, y1, yy in drops:
 for yt, x0, x1 in tracks.values():
     box("m4", x0, yt - 0.2, x1, yt + 0.2)
 
-# ---- CDG, the DVDDG reservoir: a MIM of 8 um x 8 um over the devices, its bottom plate (Metal5,
+# ---- CDG, the DVDDG reservoir: a MIM of 14 um x 14 um over the devices, its bottom plate (Metal5,
 # 0.6 um past the MIM; DVSS) over the DVSS track with Via4 down to it, its top plate (TopMetal1;
 # DVDDG) by a TopMetal1 strap to a Metal5 island on the DVDDG track (TopVia1, Via4).
 cap_x = CAP_X

@@ -555,4 +555,9 @@ kit's standard-cell file defined sg13g2_buf_1 twice beside signoff's own; the in
 F56. The dnl bench with the first sw_drv extraction (F52): every run at typ, nominal and ten
 samples, stopped with 'timestep too small' (nodes vref and vdvdd#branch, 6.4 and 12.1 us), and
 with the schematic sw_drv in its place the nominal run passed (DNL 0.1405 LSB). With the second
-layout's extraction the nominal run at typ passes again (0.1405 LSB).
+layout's extraction the nominal run passed again, but 3 of 10 samples at typ stopped the same
+way; with the input buffer at three times its widths (F52), 2 of 10 (samples 7 and 8, 3.19 ns
+after the code edges at 3.2 and 16.0 us, while the drivers switch). Cause, as in F48: the buffer
+draws three times the charge an edge from the gated rail DVDDG, held by CDG's 90 fF. Fix: CDG at
+14 um x 14 um (about 280 fF): samples 1..8 at typ then ran through (`signoff sim
+signoff/blom_ladder.toml dnl --corner typ --samples 8`), and the glitch at typ is 7.82 pV*s.
