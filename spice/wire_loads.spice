@@ -1,4 +1,4 @@
-* blom-ladder: estimated wire loads of the long nets, for the schematic runs.
+* blom-ladder: estimated wire loads of the routes between the blocks, until the macro is assembled.
 * Included by spice/blom_ladder.spice inside the subcircuit blom_ladder, so every node
 * here is a net of that subcircuit; xlad.NAME is a net inside the ladder_core instance
 * (ngspice joins xlad.N1 here to the ladder's own N1).
@@ -14,11 +14,10 @@
 *   from the ladder's edge; vi_conv and cas_bias to the left of the ladder's top-left
 *   corner, about 100 um from the reference string, the cascode row and the driver row.
 *
-* ---- ladder_core's share (the routes inside its boundary) is gone: ladder_core is drawn
-* ---- (layout/ladder_core.py) and every row simulates its extracted netlist, which carries
-* ---- its own wiring capacitance.
+* ---- The leaves' own routes are not here: every leaf is drawn (layout/NAME.py) and every row
+* ---- simulates its extracted netlist, which carries its own wiring capacitance.
 *
-* ---- top level: routes between the blocks, kept when ladder_core is drawn.
+* ---- top level: routes between the blocks, kept until the assembled macro's extraction.
 * outputs from the ladder's edge to out_load (100 um) and on to the pins (100 um)
 cw_outp OUTP AVSS 40f
 cw_outn OUTN AVSS 40f
