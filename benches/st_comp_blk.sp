@@ -263,22 +263,37 @@ end
 alter @voff[pulse] = [ 0 0 1n 1n 1n 1 2 ]
 
 echo trips $&trips valid $&valid
-* ---------------- figures (only measured ones are printed) ----------------
+* ---------------- figures (only measured ones are printed, but for trip_lsb's -1) ----------------
+* trip_lsb repeats each of the four static trips (high and low at 1 and 128 uA) under one
+* name, so that one row judges every one of them; a search whose end points do not bracket
+* a trip prints trip_lsb = -1, outside any window, so that the row fails.
 if valid[0] = 1
   let fig = trips[0]
   echo "high_lsb_1 = $&fig"
+  echo "trip_lsb = $&fig"
+else
+  echo "trip_lsb = -1"
 end
 if valid[1] = 1
   let fig = trips[1]
   echo "low_lsb_1 = $&fig"
+  echo "trip_lsb = $&fig"
+else
+  echo "trip_lsb = -1"
 end
 if valid[2] = 1
   let fig = trips[2]
   echo "high_lsb_128 = $&fig"
+  echo "trip_lsb = $&fig"
+else
+  echo "trip_lsb = -1"
 end
 if valid[3] = 1
   let fig = trips[3]
   echo "low_lsb_128 = $&fig"
+  echo "trip_lsb = $&fig"
+else
+  echo "trip_lsb = -1"
 end
 if valid[4] = 1
   let fig = trips[4]
