@@ -148,19 +148,21 @@ for line in DEVICES.strip().splitlines():
 RES = dict(w="1u", l="20u", b="6")
 
 # ---- Placement: rows bottom to top; a row is "n" (substrate) or "p" (its wells), a list of
-# segments (well body net, devices left to right).
+# segments (well body net, devices left to right). "<M" is M drawn as its mirror image (gate pad
+# on the left); "|" marks a row's axis, and the rows that have one are aligned on it.
 ROWS = [
-    # the logic's NMOS: the latch and its AVDD-to-DVDD shifters, side A mirrored about the tail ST
-    # onto side B (equal wiring, equal loads on its nodes: no offset from the drawing), then the THS
-    # shifter, the equaliser pulse, the STB shifter and clock buffer, the DVDD gates and CMP's buffer
-    ("n", [("AVSS", "LNA2 LNA1 IENA IDNA SNA SIA =ST SIB SNB IDNB IENB LNB1 LNB2 "
+    # the logic's NMOS: the latch and its AVDD-to-DVDD shifters, side A the mirror image of side B
+    # about the axis, the tail ST in two halves on it (a first drawing in signal order left 1 to
+    # 5 fF more on one side's nodes: 0.17 LSB of trip offset at fast), then the THS shifter, the
+    # equaliser pulse, the STB shifter and clock buffer, the DVDD gates and CMP's buffer
+    ("n", [("AVSS", "<LNA2 <LNA1 <IENA <IDNA <SNA <SIA <ST/0 | ST/1 SIB SNB IDNB IENB LNB1 LNB2 "
                     "TN1 TN2 MDN MI1N MI2N UI1N UN1 UN2 UB1N UB2N TIN G1N1 G1N2 G2N1 G2N2 G3N1 G3N2 OB1N OB2N")]),
     # the PMOS: in the AVDD well the latch's (mirrored about the same axis as its NMOS), the
-    # preamp's loads (A's outside B's, their cross-coupled pair in mirror order) and the rest of
+    # preamp's loads (A's outside B's, A's the mirror image of B's) and the rest of
     # the logic; the DVDD well of the DVDD gates; the mirror's cascodes each in a well of its own
     # (body on its source, X1 and X2)
-    ("p", [("AVDD", "IEPA IDPA SRC SRA SPA | SPB SRB SRD IDPB IEPB "
-                    "MLA MKA MKB MLB TP1 TP2 SWA SWB MEQ1 MEQ2 MDP MI1P MI2P UP1 UP2 UB1P UB2P M3 MB MQLA MQLB"),
+    ("p", [("AVDD", "<IEPA <IDPA <SRC <SRA <SPA | SPB SRB SRD IDPB IEPB "
+                    "<MLA <MKA MKB MLB TP1 TP2 SWA SWB MEQ1 MEQ2 MDP MI1P MI2P UP1 UP2 UB1P UB2P M3 MB MQLA MQLB"),
            ("DVDD", "LPA1 LPA2 LPB1 LPB2 UI1P TIP G1P1 G1P2 G2P1 G2P2 G3P1 G3P2 OB1P OB2P"),
            ("X1", "M1C"), ("X2", "M2C")]),
     # rhigh between a dummy on either side (same w, l and bends: R1's etch and neighbours match on
@@ -168,10 +170,10 @@ ROWS = [
     # units (D D A D D A D D A D D: both groups centred on the row's middle)
     ("n", [("AVSS", "RD R1 RD MDC MD_0 MD_1 MA_0 MD_2 MD_3 MA_1 MD_4 MD_5 MA_2 MD_6 MD_7 MN3 MN4")]),
     # the preamp pair as a cross-quad over two rows (A B / B A: both halves of each side share
-    # one centroid, so a gradient in x or y moves both sides alike), on the latch's axis, beside
-    # the tails
-    ("n", [("AVSS", "MPA/0 | MPB/0 MT MQA MQB")]),
-    ("n", [("AVSS", "MPB/1 | MPA/1 MQT")]),
+    # one centroid, so a gradient in x or y moves both sides alike), each row mirrored about the
+    # latch's axis, beside the tails
+    ("n", [("AVSS", "<MPA/0 | MPB/0 MT MQA MQB")]),
+    ("n", [("AVSS", "<MPB/1 | MPA/1 MQT")]),
     # the mirror, eight units a side in four rows, ABBA then BAAB (common centroid in x and y)
     ("p", [("AVDD", "M1_0 M2_0 M2_1 M1_1")]),
     ("p", [("AVDD", "M2_2 M1_2 M1_3 M2_3")]),
@@ -197,6 +199,7 @@ def grid(v):                                                      # the kit's 5 
 
 
 def box(layer, x0, y0, x1, y1):
+    x0, x1 = min(x0, x1), max(x0, x1)
     top.shapes(ly.layer(*L[layer])).insert(pya.Box(grid(x0), grid(y0), grid(x1), grid(y1)))
 
 
@@ -217,11 +220,11 @@ def um(text):
 
 
 def mos_params(name):
-    base, _, part = name.partition("/")
+    base, _, part = name.lstrip("<").partition("/")
     d = DEV[base]
     w, ng = um(d["w"]), int(d["ng"])
     if part:                                                      # one of two equal parts
-        w, ng = w / 2, ng // 2
+        w, ng = w / 2, max(1, ng // 2)
     return base, d, dict(w="%gu" % w, l=d["l"], ng=str(ng))
 
 
@@ -264,17 +267,24 @@ def strip_vias(xs, y):
 
 def draw_mos(name, x, y, draw):
     """A transistor at (x, y): its drains (odd strips) and sources (even strips) on Metal2, its gate
-    fingers joined by a poly bar over their top with a Metal1 bar and a Metal2 pad at its end.
+    fingers joined by a poly bar over their top with a Metal1 bar and a Metal2 pad at its end (its
+    right end; a name starting with '<' is drawn as its mirror image, the pad at its left end).
     Returns its terminals (net, x0, x1, y, 'up' or 'down')."""
     base, d, p = mos_params(name)
     cell = pcell(d["kind"], p)
-    xs = [x + s for s in strips(cell)]
     aw = activ_box(cell).width() / UM
+    flip = name.startswith("<")
+
+    def fx(v):                                                    # mirrored about the slot's middle
+        return 2 * x + aw + GATE_EXT - v if flip else v
+
+    xs = [fx(x + s) for s in strips(cell)]
     wf = um(p["w"]) / int(p["ng"])
     t = y + wf
     terms = []
     if draw:
-        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(grid(x), grid(y))))
+        trans = pya.Trans(pya.Trans.M90, grid(x + aw + GATE_EXT), grid(y)) if flip else pya.Trans(grid(x), grid(y))
+        top.insert(pya.CellInstArray(cell.cell_index(), trans))
     if len(xs) == 2:                                              # one finger: a pad on each strip
         for xi, net, way in ((xs[0], d["s"], "down"), (xs[1], d["d"], "up")):
             if draw:
@@ -285,17 +295,17 @@ def draw_mos(name, x, y, draw):
         for sel, net, yc, way in ((xs[1::2], d["d"], t - 0.35, "up"), (xs[0::2], d["s"], y + 0.35, "down")):
             if draw:
                 strip_vias(sel, yc)
-                box("m2", sel[0] - 0.3, yc - 0.2, sel[-1] + 0.3, yc + 0.2)
-            terms.append((net, sel[0], sel[-1], yc, way))
+                box("m2", min(sel) - 0.3, yc - 0.2, max(sel) + 0.3, yc + 0.2)
+            terms.append((net, min(sel), max(sel), yc, way))
     x_end = x + aw + GATE_EXT
-    gx = x_end - 0.3
+    gx = fx(x_end - 0.3)
     if draw:
-        box("poly", x + 0.34, t + 0.10, x_end, t + 0.48)
+        box("poly", fx(x + 0.34), t + 0.10, fx(x_end), t + 0.48)
         cx = x + 0.5
         while cx < x_end - 0.3:
-            box("cont", cx - 0.08, t + 0.25, cx + 0.08, t + 0.41)
+            box("cont", fx(cx - 0.08), t + 0.25, fx(cx + 0.08), t + 0.41)
             cx += 0.5
-        box("m1", x + 0.3, t + 0.20, x_end + 0.05, t + 0.46)
+        box("m1", fx(x + 0.3), t + 0.20, fx(x_end + 0.05), t + 0.46)
         via("v1", gx, t + 0.33)
         box("m2", gx - 0.25, t + 0.08, gx + 0.25, t + 0.58)
     terms.append((d["g"], gx, gx, t + 0.33, "up"))
@@ -335,7 +345,7 @@ TAP_BELOW = 2.2                    # the tie strip's bottom below the row's base
 rows = []
 for kind, segs in ROWS:
     x = X0
-    names_all = [n.strip("=") for _, names in segs for n in names.split() if n != "|"]
+    names_all = [n for _, names in segs for n in names.split() if n != "|"]
     row = dict(kind=kind, segs=[], items=[], axis=None, h=max(height(n) for n in names_all))
     for body, names in segs:
         x += SEG_MARGIN
@@ -344,9 +354,6 @@ for kind, segs in ROWS:
             if n == "|":                                          # the axis: this gap's middle
                 row["axis"] = x - GAP / 2
                 continue
-            if n.startswith("="):                                 # the axis: this item's middle
-                n = n[1:]
-                row["axis"] = x + (width(n) - GATE_EXT) / 2
             row["items"].append((n, x))
             x += width(n) + (RES_GAP if n in ("R1", "RD") else GAP)
         x += SEG_MARGIN - GAP
@@ -407,17 +414,34 @@ for r, terms in enumerate(rel):
 chans = {}
 for net, xd, r, y, c, way in drops:
     chans.setdefault(net, {}).setdefault(c, []).append(xd)
+# The clock's line lies on the latch's axis, 3 um clear of any other.
 spines = {}
-for net in sorted(chans, key=lambda n: -len(chans[n])):
-    if len(chans[net]) < 2:
+for net in ["CKH"] + sorted(chans, key=lambda n: -len(chans[n])):
+    if len(chans[net]) < 2 or (net in spines):
         continue
     xsall = [x for xs in chans[net].values() for x in xs]
-    want = sum(xsall) / len(xsall)
+    want = AXIS if net == "CKH" else sum(xsall) / len(xsall)
     cand = sorted((round(want) + k * 0.5 * s for k in range(800) for s in (1, -1)), key=lambda v: abs(v - want))
-    xs_ = next(v for v in cand if v > X0 and all(abs(v - o) >= 1.2 for o in spines.values()))
+    xs_ = AXIS if net == "CKH" else next(v for v in cand if v > X0 and all(
+        abs(v - o) >= (3.0 if n == "CKH" else 1.2) for n, o in spines.items()))
     spines[net] = xs_
     for c in chans[net]:
         chans[net][c].append(xs_)
+
+# Over the latch (its two rows and the channels around them), a track of a net that is not one of
+# the latch's pairs is drawn as its own mirror image about the axis too (a stub where it ends), so
+# that it couples alike into both sides of the latch: a clock line that entered from one side only
+# moved the trips by about 0.1 LSB a femtofarad. The clock, CKH, takes the lowest track of its
+# channels with three free tracks beside it (2.8 um), so that no track of the latch runs near it.
+LATCH = "LNA2 LNA1 IENA IDNA SNA SIA ST SIB SNB IDNB IENB LNB1 LNB2 IEPA IDPA SRC SRA SPA SPB SRB SRD IDPB IEPB".split()
+PAIRS = {"QA", "QB", "SA1", "SB1", "DA", "DB", "EA", "EB", "ZA", "ZB", "ZAB", "ZBB", "PX", "PY"}
+half = max(abs(x + (width(n) if AXIS < x else 0) - AXIS) for row in rows[:2] for n, x in row["items"] if n.lstrip("<").split("/")[0] in LATCH)
+for net, xs in chans.items():
+    for c in (0, 1, 2):
+        if net in PAIRS or c not in xs or max(xs[c]) < AXIS - half or min(xs[c]) > AXIS + half:
+            continue
+        lo, hi = max(min(xs[c]), AXIS - half), min(max(xs[c]), AXIS + half)
+        xs[c] += [2 * AXIS - lo, 2 * AXIS - hi]
 
 # Tracks: in each channel, each net's span gets the lowest free track of its class (left-edge order).
 PITCH = 0.8                        # Metal4 tracks 0.4 um wide, 0.4 um apart
@@ -429,9 +453,12 @@ for c in range(NCH):
         if cc == c:
             ways.setdefault(net, set()).add(way)
     first = 0
+    if c in chans["CKH"] and ways["CKH"] == {"up"}:               # the clock lowest, three free tracks over it
+        track[("CKH", c)] = (0, min(chans["CKH"][c]) - 0.4, max(chans["CKH"][c]) + 0.4)
+        first = 4
     for cls in ({"up"}, {"up", "down"}, {"down"}):
         spans = sorted((min(xs[c]) - 0.4, max(xs[c]) + 0.4, net) for net, xs in chans.items()
-                       if c in xs and ways[net] == cls)
+                       if c in xs and ways[net] == cls and (net, c) not in track)
         ends = []
         for x0, x1, net in spans:
             k = next((i for i, e in enumerate(ends) if e + 0.6 < x0), len(ends))
