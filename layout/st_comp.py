@@ -149,21 +149,24 @@ RES = dict(w="1u", l="20u", b="6")
 
 # ---- Placement: rows bottom to top; a row is "n" (substrate) or "p" (its wells), a list of
 # segments (well body net, devices left to right). "<M" is M drawn as its mirror image (gate pad
-# on the left); "|" marks a row's axis, and the rows that have one are aligned on it.
+# on the left); "|" marks a row's axis and "^", "^b" other marks: rows that share a mark are
+# aligned on it.
 ROWS = [
-    # the logic's NMOS: the latch and its AVDD-to-DVDD shifters, side A the mirror image of side B
-    # about the axis, the tail ST in two halves on it (a first drawing in signal order left 1 to
-    # 5 fF more on one side's nodes: 0.17 LSB of trip offset at fast), then the THS shifter, the
-    # equaliser pulse, the STB shifter and clock buffer, the DVDD gates and CMP's buffer
-    ("n", [("AVSS", "<LNA2 <LNA1 <IENA <IDNA <SNA <SIA <ST/0 | ST/1 SIB SNB IDNB IENB LNB1 LNB2 "
-                    "TN1 TN2 MDN MI1N MI2N UI1N UN1 UN2 UB1N UB2N TIN G1N1 G1N2 G2N1 G2N2 G3N1 G3N2 OB1N OB2N")]),
-    # the PMOS: in the AVDD well the latch's (mirrored about the same axis as its NMOS), the
-    # preamp's loads (A's outside B's, A's the mirror image of B's) and the rest of
-    # the logic; the DVDD well of the DVDD gates; the mirror's cascodes each in a well of its own
-    # (body on its source, X1 and X2)
-    ("p", [("AVDD", "<IEPA <IDPA <SRC <SRA <SPA | SPB SRB SRD IDPB IEPB "
-                    "<MLA <MKA MKB MLB TP1 TP2 SWA SWB MEQ1 MEQ2 MDP MI1P MI2P UP1 UP2 UB1P UB2P M3 MB MQLA MQLB"),
-           ("DVDD", "LPA1 LPA2 LPB1 LPB2 UI1P TIP G1P1 G1P2 G2P1 G2P2 G3P1 G3P2 OB1P OB2P"),
+    # the logic's NMOS: the latch, side A the mirror image of side B about the axis, the tail ST
+    # in two halves on it (a first drawing in signal order left 1 to 5 fF more on one side's
+    # nodes: 0.17 LSB of trip offset at fast); then under their PMOS the AVDD-to-DVDD shifters,
+    # the DVDD gates and CMP's buffer, the THS shifter, the equaliser pulse, the STB shifter and
+    # the clock buffer
+    ("n", [("AVSS", "<IENA <IDNA <SNA <SIA <ST/0 | ST/1 SIB SNB IDNB IENB "
+                    "^ LNA1 LNA2 LNB1 LNB2 UI1N TIN G1N1 G1N2 G2N1 G2N2 G3N1 G3N2 OB1N OB2N "
+                    "^b TN1 TN2 MDN MI1N MI2N UN1 UN2 UB1N UB2N")]),
+    # the PMOS: the latch's (mirrored about the same axis as its NMOS) between the preamp's loads
+    # (A's on side A, B's on side B, mirror images: the preamp's outputs wired alike), the DVDD
+    # well of the shifters and gates, the rest of the logic, the mirror's cascodes each in a well
+    # of its own (body on its source)
+    ("p", [("AVDD", "<MLA <MKA <IEPA <IDPA <SRC <SRA <SPA | SPB SRB SRD IDPB IEPB MKB MLB"),
+           ("DVDD", "^ LPA1 LPA2 LPB1 LPB2 UI1P TIP G1P1 G1P2 G2P1 G2P2 G3P1 G3P2 OB1P OB2P"),
+           ("AVDD", "^b TP1 TP2 MDP MI1P MI2P UP1 UP2 UB1P UB2P SWA SWB MEQ1 MEQ2 M3 MB MQLA MQLB"),
            ("X1", "M1C"), ("X2", "M2C")]),
     # rhigh between a dummy on either side (same w, l and bends: R1's etch and neighbours match on
     # both sides); the ITH mirror as one row, the three sink units spread among the eight diode
@@ -342,32 +345,43 @@ SEG_MARGIN = 2.6                   # from a segment's well edge to its first and
 SEG_GAP = 3.0                      # between the wells of two segments (their ties 3.5 um apart, NBL.c)
 TAP_BELOW = 2.2                    # the tie strip's bottom below the row's base line (1 um strip,
                                    # 1.2 um to the devices' Activ)
-rows = []
-for kind, segs in ROWS:
-    x = X0
-    names_all = [n for _, names in segs for n in names.split() if n != "|"]
-    row = dict(kind=kind, segs=[], items=[], axis=None, h=max(height(n) for n in names_all))
-    for body, names in segs:
-        x += SEG_MARGIN
-        sx0 = x - SEG_MARGIN
-        for n in names.split():
-            if n == "|":                                          # the axis: this gap's middle
-                row["axis"] = x - GAP / 2
-                continue
-            row["items"].append((n, x))
-            x += width(n) + (RES_GAP if n in ("R1", "RD") else GAP)
-        x += SEG_MARGIN - GAP
-        row["segs"].append((body, sx0, x))
-        x += SEG_GAP
-    rows.append(row)
-# Rows with an axis (the latch's two rows) are moved right until their axes meet, so that each side
-# of the latch has its mirror image in both rows and the same wiring.
-AXIS = max(row["axis"] for row in rows if row["axis"] is not None)
-for row in rows:
-    if row["axis"] is not None:
-        dx = round(AXIS - row["axis"], 2)
-        row["items"] = [(n, x + dx) for n, x in row["items"]]
-        row["segs"] = [(b, x0 + dx if i else x0, x1 + dx) for i, (b, x0, x1) in enumerate(row["segs"])]
+def place_rows(pads):
+    """Each row's items and segments left to right; pads[(row, mark)] is extra room before a mark."""
+    out = []
+    for r, (kind, segs) in enumerate(ROWS):
+        x = X0
+        names_all = [n for _, names in segs for n in names.split() if n[0] not in "|^"]
+        row = dict(kind=kind, segs=[], items=[], marks={}, h=max(height(n) for n in names_all))
+        for body, names in segs:
+            x += SEG_MARGIN
+            sx0 = x - SEG_MARGIN
+            for n in names.split():
+                if n[0] in "|^":                                  # a mark: the axis is the gap's middle
+                    x = round(x + pads.get((r, n), 0), 3)
+                    row["marks"][n] = x - GAP / 2 if n == "|" else x
+                    continue
+                row["items"].append((n, x))
+                x += width(n) + (RES_GAP if n in ("R1", "RD") else GAP)
+            x += SEG_MARGIN - GAP
+            row["segs"].append((body, sx0, x))
+            x += SEG_GAP
+        out.append(row)
+    return out
+
+
+# Rows that share a mark are padded until their marks meet: the latch's two rows on one axis (each
+# side of the latch has its mirror image in both rows and the same wiring), and each logic gate's
+# PMOS over its NMOS (short gate nets: a first drawing with the DVDD gates' PMOS 100 um from their
+# NMOS put 30 to 65 fF on each of their nets and made CMP 33 ns late at slow).
+pads = {}
+for mark in ("|", "^", "^b"):                                     # left to right: each pad is the least
+    rows = place_rows(pads)
+    want = max(row["marks"][mark] for row in rows if mark in row["marks"])
+    for r, row in enumerate(rows):
+        if mark in row["marks"]:
+            pads[(r, mark)] = round(want - row["marks"][mark], 3)
+rows = place_rows(pads)
+AXIS = rows[0]["marks"]["|"]
 
 
 def row_terms(r, y, draw):
@@ -414,16 +428,22 @@ for r, terms in enumerate(rel):
 chans = {}
 for net, xd, r, y, c, way in drops:
     chans.setdefault(net, {}).setdefault(c, []).append(xd)
-# The clock's line lies on the latch's axis, 3 um clear of any other.
+# The clock's line lies on the latch's axis; the latch's nodes' lines are mirror images of each
+# other about it (side B's at the mirror of side A's, or the nearest free place), as are those of
+# its inverters' outputs; the clock's, the nodes' and the inputs' lines are 3 um clear of any other.
+MIRROR = {"QB": "QA", "SB1": "SA1", "DB": "DA", "EB": "EA"}
+QUIET = {"CKH", "QA", "QB", "SA1", "SB1", "PX", "PY"}
 spines = {}
-for net in ["CKH"] + sorted(chans, key=lambda n: -len(chans[n])):
+for net in ["CKH", "QA", "QB", "SA1", "SB1", "DA", "DB", "EA", "EB"] + sorted(chans, key=lambda n: -len(chans[n])):
     if len(chans[net]) < 2 or (net in spines):
         continue
     xsall = [x for xs in chans[net].values() for x in xs]
-    want = AXIS if net == "CKH" else sum(xsall) / len(xsall)
-    cand = sorted((round(want) + k * 0.5 * s for k in range(800) for s in (1, -1)), key=lambda v: abs(v - want))
+    want = sum(xsall) / len(xsall)
+    if net in MIRROR:
+        want = 2 * AXIS - spines[MIRROR[net]]
+    cand = sorted((round(want * 2) / 2 + k * 0.5 * s for k in range(800) for s in (1, -1)), key=lambda v: abs(v - want))
     xs_ = AXIS if net == "CKH" else next(v for v in cand if v > X0 and all(
-        abs(v - o) >= (3.0 if n == "CKH" else 1.2) for n, o in spines.items()))
+        abs(v - o) >= (3.0 if QUIET & {n, net} else 1.2) for n, o in spines.items()))
     spines[net] = xs_
     for c in chans[net]:
         chans[net][c].append(xs_)
@@ -432,8 +452,11 @@ for net in ["CKH"] + sorted(chans, key=lambda n: -len(chans[n])):
 # the latch's pairs is drawn as its own mirror image about the axis too (a stub where it ends), so
 # that it couples alike into both sides of the latch: a clock line that entered from one side only
 # moved the trips by about 0.1 LSB a femtofarad. The clock, CKH, takes the lowest track of its
-# channels with three free tracks beside it (2.8 um), so that no track of the latch runs near it.
-LATCH = "LNA2 LNA1 IENA IDNA SNA SIA ST SIB SNB IDNB IENB LNB1 LNB2 IEPA IDPA SRC SRA SPA SPB SRB SRD IDPB IEPB".split()
+# channels with three free tracks beside it (2.8 um), and the latch's nodes and inputs (the
+# preamp's outputs) the next ones, each with a free track beside it, so that no other track runs
+# next to them (an inverter's output beside QA had put 6.8 fF on it, 0.5 fF on QB; STB and its
+# complement beside PX and PY, 6 fF on each, kicked them apart at every strobe: 0.1 LSB at fast).
+LATCH = "IENA IDNA SNA SIA ST SIB SNB IDNB IENB IEPA IDPA SRC SRA SPA SPB SRB SRD IDPB IEPB".split()
 PAIRS = {"QA", "QB", "SA1", "SB1", "DA", "DB", "EA", "EB", "ZA", "ZB", "ZAB", "ZBB", "PX", "PY"}
 half = max(abs(x + (width(n) if AXIS < x else 0) - AXIS) for row in rows[:2] for n, x in row["items"] if n.lstrip("<").split("/")[0] in LATCH)
 for net, xs in chans.items():
@@ -453,9 +476,10 @@ for c in range(NCH):
         if cc == c:
             ways.setdefault(net, set()).add(way)
     first = 0
-    if c in chans["CKH"] and ways["CKH"] == {"up"}:               # the clock lowest, three free tracks over it
-        track[("CKH", c)] = (0, min(chans["CKH"][c]) - 0.4, max(chans["CKH"][c]) + 0.4)
-        first = 4
+    for net, free_over in (("CKH", 3), ("QA", 1), ("QB", 1), ("SA1", 1), ("SB1", 1), ("PX", 1), ("PY", 1)):
+        if c in chans[net] and ways[net] == {"up"}:               # lowest, with free tracks over it
+            track[(net, c)] = (first, min(chans[net][c]) - 0.4, max(chans[net][c]) + 0.4)
+            first += 1 + free_over
     for cls in ({"up"}, {"up", "down"}, {"down"}):
         spans = sorted((min(xs[c]) - 0.4, max(xs[c]) + 0.4, net) for net, xs in chans.items()
                        if c in xs and ways[net] == cls and (net, c) not in track)
