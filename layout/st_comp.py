@@ -430,9 +430,10 @@ for net, xd, r, y, c, way in drops:
     chans.setdefault(net, {}).setdefault(c, []).append(xd)
 # The clock's line lies on the latch's axis; the latch's nodes' lines are mirror images of each
 # other about it (side B's at the mirror of side A's, or the nearest free place), as are those of
-# its inverters' outputs; the clock's, the nodes' and the inputs' lines are 3 um clear of any other.
+# its inverters' outputs; the lines of the clock, the nodes, the inputs, TA, TB and the equaliser's
+# pulse nets are 3 um clear of any other.
 MIRROR = {"QB": "QA", "SB1": "SA1", "DB": "DA", "EB": "EA"}
-QUIET = {"CKH", "QA", "QB", "SA1", "SB1", "PX", "PY"}
+QUIET = {"CKH", "QA", "QB", "SA1", "SB1", "PX", "PY", "TA", "TB", "net4", "net5", "H", "HB", "HD"}
 spines = {}
 for net in ["CKH", "QA", "QB", "SA1", "SB1", "DA", "DB", "EA", "EB"] + sorted(chans, key=lambda n: -len(chans[n])):
     if len(chans[net]) < 2 or (net in spines):
@@ -453,9 +454,10 @@ for net in ["CKH", "QA", "QB", "SA1", "SB1", "DA", "DB", "EA", "EB"] + sorted(ch
 # that it couples alike into both sides of the latch: a clock line that entered from one side only
 # moved the trips by about 0.1 LSB a femtofarad. The clock, CKH, takes the lowest track of its
 # channels with three free tracks beside it (2.8 um), and the latch's nodes and inputs (the
-# preamp's outputs) the next ones, each with a free track beside it, so that no other track runs
-# next to them (an inverter's output beside QA had put 6.8 fF on it, 0.5 fF on QB; STB and its
-# complement beside PX and PY, 6 fF on each, kicked them apart at every strobe: 0.1 LSB at fast).
+# preamp's outputs) the next ones, each with a free track beside it (APART below), so that no
+# other track runs next to them (an inverter's output beside QA had put 6.8 fF on it, 0.5 fF on
+# QB; STB and its complement beside PX and PY, 6 fF on each, kicked them apart at every strobe:
+# 0.1 LSB at fast).
 LATCH = "IENA IDNA SNA SIA ST SIB SNB IDNB IENB IEPA IDPA SRC SRA SPA SPB SRB SRD IDPB IEPB".split()
 PAIRS = {"QA", "QB", "SA1", "SB1", "DA", "DB", "EA", "EB", "ZA", "ZB", "ZAB", "ZBB", "PX", "PY"}
 half = max(abs(x + (width(n) if AXIS < x else 0) - AXIS) for row in rows[:2] for n, x in row["items"] if n.lstrip("<").split("/")[0] in LATCH)
@@ -468,6 +470,12 @@ for net, xs in chans.items():
 
 # Tracks: in each channel, each net's span gets the lowest free track of its class (left-edge order).
 PITCH = 0.8                        # Metal4 tracks 0.4 um wide, 0.4 um apart
+# Tracks kept apart from any other in the channels under the mirror (free tracks beside them): the
+# clock, the latch's nodes and inputs, TA and TB, and the equaliser's pulse nets (its delay node
+# beside TB had put 12.8 fF on it: a kick of 42 fC at each flip of THS, 0.1 LSB of the second
+# slot's low trip at 128 uA).
+APART = {"CKH": 3, "QA": 1, "QB": 1, "SA1": 1, "SB1": 1, "PX": 1, "PY": 1, "TA": 1, "TB": 1,
+         "net4": 1, "net5": 1, "H": 1, "HB": 1, "HD": 1}
 track = {}                                                        # (net, channel): (index, x0, x1)
 ntracks = {}
 for c in range(NCH):
@@ -476,11 +484,13 @@ for c in range(NCH):
         if cc == c:
             ways.setdefault(net, set()).add(way)
     first = 0
-    for net, free_over in (("CKH", 3), ("QA", 1), ("QB", 1), ("SA1", 1), ("SB1", 1), ("PX", 1), ("PY", 1)):
-        if c in chans[net] and ways[net] == {"up"}:               # lowest, with free tracks over it
-            track[(net, c)] = (first, min(chans[net][c]) - 0.4, max(chans[net][c]) + 0.4)
-            first += 1 + free_over
     for cls in ({"up"}, {"up", "down"}, {"down"}):
+        for net, free_by in APART.items():                        # first in its class, free tracks by it
+            if c <= 5 and c in chans.get(net, {}) and ways[net] == cls:
+                first += 0 if first == 0 or track.get(("", c)) == first - 1 else 1
+                track[(net, c)] = (first, min(chans[net][c]) - 0.4, max(chans[net][c]) + 0.4)
+                first += 1 + free_by
+                track[("", c)] = first - 1                        # the last free track so far
         spans = sorted((min(xs[c]) - 0.4, max(xs[c]) + 0.4, net) for net, xs in chans.items()
                        if c in xs and ways[net] == cls and (net, c) not in track)
         ends = []
@@ -492,6 +502,7 @@ for c in range(NCH):
                 ends[k] = x1
             track[(net, c)] = (first + k, x0, x1)
         first += len(ends)
+    track.pop(("", c), None)
     ntracks[c] = first
 
 clash = []
