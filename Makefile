@@ -119,7 +119,7 @@ seq_flow:
 # simulate its extraction (make pex). Both are rebuilt when what they are made from changes, so
 # `make test` after `make dnl` does not draw and extract a leaf again.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) klayout -zz
-DRAWN   := ladder_core vi_conv cas_bias sw_drv out_load en_ctl
+DRAWN   := ladder_core vi_conv cas_bias sw_drv st_comp out_load en_ctl
 GDS     := $(DRAWN:%=build/gds/%.gds)
 layout: $(GDS)
 

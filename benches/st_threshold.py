@@ -14,7 +14,7 @@ DVDD) and one 'st_schedule' line a bit in its log. For each bit k this script ta
     known to half their V_d difference. Otherwise no figure at all: the trips need it.
     The comparator decides at V_d = Vos whatever THS is (THS selects CMP after the latch):
     CMP = 1 for V_d < Vos at THS = 1 and for V_d > Vos at THS = 0;
-  static search (THS held; the added current at 1.0 and at 2.0 uA, each after a hold):
+  static search (THS held; the added current at 0.5 and at 2.5 uA, each after a hold):
     V_d at the two steps; their difference gives the slope s = |dV_d/dI| (about R/2) and, by
     interpolation to V_d = Vos, the static trip; if V_d - Vos has the same sign at both ends,
     no figure;
@@ -258,7 +258,7 @@ def main():
                 print(f"# {name}: no figure, V_d does not move the right way (slope {slope:.4g} V/A)")
                 continue
             if (v_lo > vos) == (v_hi > vos):
-                print(f"# {name}: no figure, the search 1.0..2.0 uA does not bracket a trip "
+                print(f"# {name}: no figure, the search {dlo * 1e6:.1f}..{dhi * 1e6:.1f} uA does not bracket a trip "
                       f"(V_d {v_lo * 1e3:.2f} and {v_hi * 1e3:.2f} mV, Vos {vos * 1e3:.2f} mV)")
                 continue
             # the comparator decides at V_d = Vos (design review DR8: the offset term 2 Vos / R)

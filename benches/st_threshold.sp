@@ -18,12 +18,14 @@ blom-ladder st_threshold bench: each bit's high and low self-test trip point on 
 * (design review DR2). One transient per corner runs, for each bit:
 *   1. configuration edge (bit 7: TB's edge after the lead-in) with d0 = 1.5 uA on TB; the
 *      first strobe slot1(k) cycles later;
-*   2. the static search of the high trip: THS held at 1, the TB current stepped to 1.0 uA
-*      and then to 2.0 uA (a fixed count of two steps), each held slot1(k) cycles;
-*   3. the TB current (2.0 uA) replaced by 1.5 uA on TA, held slot1(k) cycles with THS = 1,
+*   2. the static search of the high trip: THS held at 1, the TB current stepped to 0.5 uA
+*      and then to 2.5 uA (a fixed count of two steps), each held slot1(k) cycles;
+*   3. the TB current (2.5 uA) replaced by 1.5 uA on TA, held slot1(k) cycles with THS = 1,
 *      then THS falls and the second strobe comes slot2(k) cycles later, as in the sequence;
-*   4. the static search of the low trip: THS held at 0, the TA current stepped to 1.0 uA and
-*      then to 2.0 uA, each held slot1(k) cycles.
+*   4. the static search of the low trip: THS held at 0, the TA current stepped to 0.5 uA and
+*      then to 2.5 uA, each held slot1(k) cycles. The two ends lie 1 uA either side of the
+*      nominal trip, so that a bit whose ladder currents differ by up to the DNL limit (0.9 LSB)
+*      still has its trip inside (1.0 and 2.0 uA missed a typical sample with 0.5 LSB at bit 7).
 * After bit 0, once a run: the comparator's own offset Vos (preamp pair and latch), in bit 0's
 * high configuration (THS back to 1) with the TB current on a fixed staircase of 18 levels,
 * 0.34..0.425 ITH in steps of 0.005 ITH (1.36..1.70 uA by 0.02 uA at ITH = 4 uA), one strobe
@@ -41,7 +43,7 @@ blom-ladder st_threshold bench: each bit's high and low self-test trip point on 
 *   Vos is V_d midway between the staircase's last strobe that read 0 and its first that
 *   read 1 (to +-0.01 LSB); a staircase without a single flip gives no figure at all. The two
 *   static steps give the slope s (the transresistance, about R/2) and, by interpolation to
-*   Vos, the static trip; a search whose two ends (1.0 and 2.0 uA) do not bracket V_d = Vos
+*   Vos, the static trip; a search whose two ends (0.5 and 2.5 uA) do not bracket V_d = Vos
 *   prints no figure. The trip at the sequence's timing is d0 + (V_d(t_strobe) - Vos)/s for the
 *   high trip and d0 - (V_d(t_strobe) - Vos)/s for the low trip (the offset term 2 Vos / R of
 *   design review DR8), with V_d read 1 ns before STB's
@@ -59,7 +61,7 @@ blom-ladder st_threshold bench: each bit's high and low self-test trip point on 
 *   low_lsb_bK = (I_A + d_trip - I_B) / LSB; high_lsb and low_lsb are the bits' figures
 *   furthest from 1.5 LSB, printed only when all eight bits have one.
 * What the bench assumes:
-*   - V_d is linear in the added current over the 1 uA searched (the comparator's input
+*   - V_d is linear in the added current over the 2 uA searched (the comparator's input
 *     nodes move by R/2 per uA; the mirror and the test switches stay saturated);
 *   - the unsettled part of V_d at a strobe does not depend on the added current; it is
 *     read at d0 = 1.5 uA, within a few tenths of an LSB of the trip, so the error is that
@@ -153,10 +155,10 @@ let slot2[0] = 10
 * bit 7's lead-in: TA's side (with TT and THS) this many cycles before TB
 let npre = 3
 let d0 = 1.5e-6
-let dlo = 1.0e-6
-let dhi = 2.0e-6
-* per bit: configuration edge, strobe 1 rise, static high reads (1.0, 2.0 uA), move to TA,
-* THS fall, strobe 2 rise, static low reads (1.0, 2.0 uA)
+let dlo = 0.5e-6
+let dhi = 2.5e-6
+* per bit: configuration edge, strobe 1 rise, static high reads (0.5, 2.5 uA), move to TA,
+* THS fall, strobe 2 rise, static low reads (0.5, 2.5 uA)
 let tcfg = vector(8)
 let ts1 = vector(8)
 let thl = vector(8)

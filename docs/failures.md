@@ -561,3 +561,11 @@ after the code edges at 3.2 and 16.0 us, while the drivers switch). Cause, as in
 draws three times the charge an edge from the gated rail DVDDG, held by CDG's 90 fF. Fix: CDG at
 14 um x 14 um (about 280 fF): samples 1..8 at typ then ran through (`signoff sim
 signoff/blom_ladder.toml dnl --corner typ --samples 8`), and the glitch at typ is 7.82 pV*s.
+
+F57. st_threshold, typical sample 4, with every leaf drawn (the device changes drew new mismatch
+values): bit 7's static searches did not bracket a trip (V_d 115 and 8.7 mV for the high trip at
+1.0 and 2.0 uA), so the mismatch rows had no figure. The sample's ladder puts about 0.5 LSB
+between bit 7 and its lower bits (its DNL at 127 -> 128 is 0.49 LSB, within the 0.9 limit), and
+the trip's added current, 1.5 LSB less that difference, lay outside the 1 uA searched. Fix: the
+searches run from 0.5 to 2.5 uA, 1 uA either side of the nominal trip, wide enough for a bit at
+the DNL limit; the figures' formula and limits are unchanged.
