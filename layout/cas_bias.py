@@ -14,96 +14,12 @@ import sys
 
 import pya
 
-UM = 1000
-OUT = os.environ.get("GDS", "build/gds/cas_bias.gds")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit                                                        # noqa: E402 (layout/kit.py)
+from kit import UM, L, PIN, TXT, ly, fail, grid, box, via, pcell, terms, shapes, pad, mos   # noqa: E402
 
-L = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0), v2=(29, 0),
-         m3=(30, 0), v3=(49, 0), m4=(50, 0), v4=(66, 0), m5=(67, 0), tv1=(125, 0), tm1=(126, 0),
-         tgo=(44, 0), psd=(14, 0), sub=(40, 0), nwell=(31, 0))
-PIN = {"m2": (10, 2), "m4": (50, 2)}
-TXT = {"m2": (10, 25), "m4": (50, 25)}
-
-ly = pya.Layout()
-ly.dbu = 1.0 / UM
-ly.technology_name = "sg13g2"
-top = ly.create_cell("cas_bias")
-pcells = {}
-terms = []                      # (net, x0, x1, y): a Metal2 strap (x0 < x1) or pad (x0 == x1)
+top, OUT = kit.start("cas_bias")
 blocks = []                     # Metal4 places taken by via stacks to the MIMs: (y, x0, x1)
-
-
-def fail(message):
-    """Stops with exit status 1 (KLayout ends a script that raises SystemExit with status 0)."""
-    sys.stderr.write("%s: %s\n" % (os.path.basename(OUT), message))
-    sys.exit(1)
-
-
-def grid(v):
-    return 5 * round(v * UM / 5)
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(ly.layer(*L[layer])).insert(pya.Box(grid(x0), grid(y0), grid(x1), grid(y1)))
-
-
-def via(layer, x, y, a=0.19):
-    box(layer, x - a / 2, y - a / 2, x + a / 2, y + a / 2)
-
-
-def pcell(kind, params):
-    key = (kind,) + tuple(sorted(params.items()))
-    if key not in pcells:
-        pcells[key] = ly.create_cell(kind, "SG13_dev", params)
-    return pcells[key]
-
-
-def shapes(cell, layer, trans=pya.Trans()):
-    reg = pya.Region(cell.begin_shapes_rec(ly.layer(*layer))).merged().transformed(trans)
-    return sorted([b.bbox() for b in reg.each()], key=lambda b: (b.left, b.bottom))
-
-
-def pad(net, x, y):
-    """A Metal2 pad with a via on the Metal1 below it at (x, y): a terminal."""
-    via("v1", x, y)
-    box("m2", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
-    terms.append((net, x, x, y))
-
-
-def mos(kind, x, y, w, l, ng, gate, drain, source):
-    """A transistor (kit PCell) at (x, y), its Activ's lower left corner. Drains (odd Metal1 strips)
-    and sources (even strips) on Metal2, its gate fingers joined by a poly bar over their top with a
-    Metal1 bar on it and a Metal2 pad 1 um past the fingers. Returns its Activ's right edge."""
-    params = dict(w="%gu" % w, l="%gu" % l, ng=str(ng))
-    cell = pcell(kind, params)
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(grid(x), grid(y))))
-    act = shapes(cell, L["activ"])[0]
-    aw = act.width() / UM
-    xs = [x + b.center().x / UM for b in shapes(cell, L["m1"])]
-    wf = w / ng
-    top_y = y + wf
-    if ng == 1:                                   # a pad on each strip
-        for xi, net in ((xs[0], source), (xs[1], drain)):
-            box("m1", xi - 0.145, y + wf / 2 - 0.2, xi + 0.145, y + wf / 2 + 0.2)
-            pad(net, xi, y + wf / 2)
-    else:                                         # straps across the fingers
-        for sel, net, yc in ((xs[1::2], drain, top_y - 0.6), (xs[0::2], source, y + 0.6)):
-            for xi in sel:
-                box("m1", xi - 0.145, yc - 0.2, xi + 0.145, yc + 0.2)
-                via("v1", xi, yc)
-            box("m2", sel[0] - 0.3, yc - 0.3, sel[-1] + 0.3, yc + 0.3)
-            terms.append((net, sel[0], sel[-1], yc))
-    x_end = x + aw + 1.2
-    box("poly", x + 0.34, top_y + 0.10, x_end, top_y + 0.48)
-    cx = x + 0.5
-    while cx < x_end - 0.3:
-        box("cont", cx - 0.08, top_y + 0.25, cx + 0.08, top_y + 0.41)
-        cx += 0.5
-    box("m1", x + 0.3, top_y + 0.20, x_end + 0.05, top_y + 0.46)    # 0.2 um off the strips' ends
-    gx = x_end - 0.3
-    via("v1", gx, top_y + 0.33)
-    box("m2", gx - 0.25, top_y + 0.08, gx + 0.25, top_y + 0.58)
-    terms.append((gate, gx, gx, top_y + 0.33))
-    return x + aw
 
 
 def rppd(x, y, w, l, b, nets):
@@ -267,12 +183,7 @@ tap("ptap1", 0, 0, 1.0, H, "AVSS", [])
 tap("ptap1", W - 1.0, 0, 1.0, H, "AVSS", [])
 tap("ptap1", 1.5, 0, W - 3.0, 1.0, "AVSS", [])
 tap("ptap1", 1.5, H - 1.0, W - 3.0, 1.0, "AVSS", [])
-for x0 in (1.0, W - 1.5):
-    for y0 in (0.0, H - 1.0):
-        for layer in ("activ", "sub"):
-            box(layer, x0 - 0.1, y0 + 0.2, x0 + 0.6, y0 + 0.8)
-        box("m1", x0 - 0.6, y0 + 0.2, x0 + 1.1, y0 + 0.8)
-        box("psd", x0 - 0.1, y0 - 0.03, x0 + 0.6, y0 + 1.03)
+kit.ring(W, H, sides=False)                                       # the corners
 
 # ---- Nets: one Metal4 track each, near its terminals' mean height; straight Metal3 drops.
 nets = {}

@@ -10,10 +10,15 @@
 # NMOS down to DVSS's rail or the substrate ring (AVSS). Ports: supplies on Metal1, EN, ENA and
 # ENAB on Metal2 pads.
 import os
+import sys
+
 import pya
 
-UM = 1000
-OUT = os.environ.get("GDS", "build/gds/en_ctl.gds")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit                                                        # noqa: E402 (layout/kit.py)
+from kit import UM, L, ly, grid, box, via, place   # noqa: E402
+
+top, OUT = kit.start("en_ctl")
 
 # ---- Placement: one column a row of this table, left to right (sizes as the schematic's).
 # name, w, l, gate net, drain net, source net; PMOS first, then the NMOS under it. The two DVDD
@@ -35,32 +40,9 @@ WELL_GAP = 3.0                  # more between the DVDD and AVDD columns: the tw
 TRACKS = ["ENL1", "ENL2", "X", "Y"]
 PADS = {"EN": "Y", "ENA": "ENL1", "ENAB": "ENL1"}
 
-L = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0), nwell=(31, 0),
-         tgo=(44, 0), psd=(14, 0), sub=(40, 0))
-PIN = {"m1": (8, 2), "m2": (10, 2)}
+label = kit.pin
+cut = via                                                         # a square cut of a given size
 
-ly = pya.Layout()
-ly.dbu = 1.0 / UM
-ly.technology_name = "sg13g2"
-top = ly.create_cell("en_ctl")
-
-def grid(v):                                                      # the kit's 5 nm drawing grid
-    return 5 * round(v * UM / 5)
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(ly.layer(*L[layer])).insert(pya.Box(grid(x0), grid(y0), grid(x1), grid(y1)))
-
-def cut(layer, x, y, s):
-    box(layer, x - s / 2, y - s / 2, x + s / 2, y + s / 2)
-
-def place(kind, x, y, params):
-    cell = ly.create_cell(kind, "SG13_dev", params)
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(grid(x), grid(y))))
-
-def label(layer, text, x, y):
-    """A port: a pin shape and its text on the pin datatype (Magic reads those as ports)."""
-    top.shapes(ly.layer(*PIN[layer])).insert(pya.Box(grid(x - 0.15), grid(y - 0.15), grid(x + 0.15), grid(y + 0.15)))
-    top.shapes(ly.layer(*PIN[layer])).insert(pya.Text(text, grid(x), grid(y)))
 
 def um(s):
     return float(s[:-1])
@@ -136,16 +118,7 @@ box("tgo", xd[0] - 2.0 - 0.5, Y_N - 4.0 - 0.52, xd[-1] + 0.15 + 0.62, Y_P + W_P 
 
 # ---- Substrate ring: the kit's ptap1 on four sides, tied to AVSS (the NMOS bodies).
 H = Y_TAP + 1.0 + 0.62 + 1.5 + 1.0
-place("ptap1", 0, 0, dict(w="1u", l="%gu" % H))
-place("ptap1", W - 1.0, 0, dict(w="1u", l="%gu" % H))
-place("ptap1", 1.5, 0, dict(w="%gu" % (W - 3.0), l="1u"))
-place("ptap1", 1.5, H - 1.0, dict(w="%gu" % (W - 3.0), l="1u"))
-for x0 in (1.0, W - 1.5):                                         # close the corners (no contacts)
-    for y0 in (0.0, H - 1.0):
-        for layer in ("activ", "sub"):
-            box(layer, x0 - 0.1, y0 + 0.2, x0 + 0.6, y0 + 0.8)
-        box("m1", x0 - 0.6, y0 + 0.2, x0 + 1.1, y0 + 0.8)
-        box("psd", x0 - 0.1, y0 - 0.03, x0 + 0.6, y0 + 1.03)
+kit.ring(W, H)
 label("m1", "AVSS", 0.5, H / 2)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)

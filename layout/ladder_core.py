@@ -10,8 +10,11 @@ import sys
 
 import pya
 
-UM = 1000                      # database units a micrometre
-OUT = os.environ.get("GDS", "build/gds/ladder_core.gds")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit                                                        # noqa: E402 (layout/kit.py)
+from kit import UM, L, PIN, TXT, ly, fail, grid, box, via, pcell, place   # noqa: E402
+
+top, OUT = kit.start("ladder_core")
 
 # ---- Placement map of the 66 units, top row first (sg13_hv_nmos w=288u l=3.45u ng=8 each).
 # R reference string (16 units), 7..0 the leg strings (4 each), T the terminating string,
@@ -53,49 +56,8 @@ def slice_devices(j):
     devs += [(m, "0.45u", g, d, "X" + j) for m, g, d in tail]
     return [(n, dict(w="%gu" % w, l=l, ng=str(ng)), g, d, s) for n, l, g, d, s in devs]
 
-# ---- Layers (GDS layer, datatype).
-L = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0), v2=(29, 0),
-         m3=(30, 0), v3=(49, 0), m4=(50, 0), tgo=(44, 0), psd=(14, 0), sub=(40, 0))
-PIN = {"m2": (10, 2), "m4": (50, 2)}
-TXT = {"m2": (10, 25), "m4": (50, 25)}
-
-ly = pya.Layout()
-ly.dbu = 1.0 / UM
-ly.technology_name = "sg13g2"
-top = ly.create_cell("ladder_core")
-pcells = {}
-
-def fail(message):
-    """Stops with exit status 1 (KLayout ends a script that raises SystemExit with status 0)."""
-    sys.stderr.write("%s: %s\n" % (os.path.basename(OUT), message))
-    sys.exit(1)
-
-
-def grid(v):                                                      # the kit's 5 nm drawing grid
-    return 5 * round(v * UM / 5)
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(ly.layer(*L[layer])).insert(pya.Box(grid(x0), grid(y0), grid(x1), grid(y1)))
-
-def via(layer, x, y):                                             # 0.19 um cut at its centre
-    box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-def pcell(kind, params):
-    """One kit PCell variant, made once (one at a time) and reused."""
-    key = (kind,) + tuple(sorted(params.items()))
-    if key not in pcells:
-        pcells[key] = ly.create_cell(kind, "SG13_dev", params)
-    return pcells[key]
-
 def activ_width(params):                  # the PCell's box less its thick-oxide edge (0.27 a side)
     return pcell("nmosHV", params).bbox().width() / UM - 0.54
-
-def place(kind, x, y, params):
-    """The PCell at (x, y); returns the x of its Metal1 strips (source, drain, source, ...)."""
-    cell = pcell(kind, params)
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(grid(x), grid(y))))
-    strips = pya.Region(cell.begin_shapes_rec(ly.layer(*L["m1"]))).merged()
-    return sorted(x + b.bbox().center().x / UM for b in strips.each())
 
 # Terminals on Metal2: (net, x0, x1, y) is a strap from x0 to x1 at height y; x0 == x1 is a pad.
 terms = []
@@ -250,16 +212,7 @@ box("tgo", x_units - XD - 0.27, y_slice - 0.52, x_right + XD + 0.27,
 # ---- Guard ring: the kit's ptap1 on four sides (Activ, pSD, contacts, Metal1), tied to AVSS.
 W = x_right + XD + RING_GAP + 1.0
 H = y_units + (len(ROWS) - 1) * UY + 36.0 + RING_GAP_Y - 0.04 + 1.0
-place("ptap1", 0, 0, dict(w="1u", l="%gu" % H))
-place("ptap1", W - 1.0, 0, dict(w="1u", l="%gu" % H))
-place("ptap1", 1.5, 0, dict(w="%gu" % (W - 3.0), l="1u"))
-place("ptap1", 1.5, H - 1.0, dict(w="%gu" % (W - 3.0), l="1u"))
-for x0 in (1.0, W - 1.5):                                         # close the corners (no contacts)
-    for y0 in (0.0, H - 1.0):
-        for layer in ("activ", "sub"):
-            box(layer, x0 - 0.1, y0 + 0.2, x0 + 0.6, y0 + 0.8)
-        box("m1", x0 - 0.6, y0 + 0.2, x0 + 1.1, y0 + 0.8)
-        box("psd", x0 - 0.1, y0 - 0.03, x0 + 0.6, y0 + 1.03)
+kit.ring(W, H)
 
 # ---- Nets: one Metal4 track each, near its terminals' mean height; straight Metal3 drops.
 nets = {}

@@ -7,10 +7,15 @@
 # to its load's Metal2 strap (OUTP the upper, OUTN the lower); the dummies' contacts on Metal1 to
 # the substrate ring (AVSS). Ports labelled on Metal2 (AVDD, OUTP, OUTN) and Metal1 (AVSS, ring).
 import os
+import sys
+
 import pya
 
-UM = 1000
-OUT = os.environ.get("GDS", "build/gds/out_load.gds")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit                                                        # noqa: E402 (layout/kit.py)
+from kit import UM, L, ly, grid, box, place   # noqa: E402
+
+top, OUT = kit.start("out_load")
 
 # ---- Placement, left to right. A = OUTP's units (RA[2:0]), B = OUTN's (RB[2:0]), D = dummy.
 # Every unit is the schematic's rppd w 2 um, l 46.15 um, b 0, drawn straight and upright (current
@@ -24,31 +29,12 @@ P = 3.0                         # unit pitch: 2 um body, 1 um between bodies (0.
 RING_GAP = 1.5                  # ring's Activ to the units' salicide block and implant
 LEN = 46.15                     # body length; contacts: Metal1 pads 0.13..0.43 um past each end
 
-L = dict(m1=(8, 0), v1=(19, 0), m2=(10, 0), activ=(1, 0), psd=(14, 0), sub=(40, 0))
-PIN = {"m1": (8, 2), "m2": (10, 2)}
+label = kit.pin
 
-ly = pya.Layout()
-ly.dbu = 1.0 / UM
-ly.technology_name = "sg13g2"
-top = ly.create_cell("out_load")
-
-def grid(v):                                                      # the kit's 5 nm drawing grid
-    return 5 * round(v * UM / 5)
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(ly.layer(*L[layer])).insert(pya.Box(grid(x0), grid(y0), grid(x1), grid(y1)))
 
 def via(x, y):                                                    # a 0.19 um Via1 at its centre
-    box("v1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    kit.via("v1", x, y)
 
-def place(kind, x, y, params):
-    cell = ly.create_cell(kind, "SG13_dev", params)
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(grid(x), grid(y))))
-
-def label(layer, text, x, y):
-    """A port: a pin shape and its text on the pin datatype (Magic reads those as ports)."""
-    top.shapes(ly.layer(*PIN[layer])).insert(pya.Box(grid(x - 0.15), grid(y - 0.15), grid(x + 0.15), grid(y + 0.15)))
-    top.shapes(ly.layer(*PIN[layer])).insert(pya.Text(text, grid(x), grid(y)))
 
 codes = ROW.split()
 X0 = 1.0 + RING_GAP + 0.2                                         # first unit's body (its salicide block 0.2 um wider)
@@ -79,16 +65,7 @@ box("m2", xs["A"][0] + 0.6, Y_OUTP - 0.25, xs["A"][-1] + 1.4, Y_OUTP + 0.25)
 box("m2", xs["B"][0] + 0.6, Y_OUTN - 0.25, xs["B"][-1] + 1.4, Y_OUTN + 0.25)
 
 # ---- Substrate ring: the kit's ptap1 on four sides, tied to AVSS (the resistors' body node).
-place("ptap1", 0, 0, dict(w="1u", l="%gu" % H))
-place("ptap1", W - 1.0, 0, dict(w="1u", l="%gu" % H))
-place("ptap1", 1.5, 0, dict(w="%gu" % (W - 3.0), l="1u"))
-place("ptap1", 1.5, H - 1.0, dict(w="%gu" % (W - 3.0), l="1u"))
-for x0 in (1.0, W - 1.5):                                         # close the corners (no contacts)
-    for y0 in (0.0, H - 1.0):
-        for layer in ("activ", "sub"):
-            box(layer, x0 - 0.1, y0 + 0.2, x0 + 0.6, y0 + 0.8)
-        box("m1", x0 - 0.6, y0 + 0.2, x0 + 1.1, y0 + 0.8)
-        box("psd", x0 - 0.1, y0 - 0.03, x0 + 0.6, y0 + 1.03)
+kit.ring(W, H)
 
 label("m2", "AVDD", xs["A"][0] + 1.0, Y_AVDD)
 label("m2", "OUTP", xs["A"][0] + 1.0, Y_OUTP)

@@ -14,10 +14,15 @@
 # channel above. Each net has one horizontal Metal4 track in each channel that it reaches, and a
 # net in several channels joins its tracks by one vertical Metal5 line.
 import os
+import sys
+
 import pya
 
-UM = 1000
-OUT = os.environ.get("GDS", "build/gds/st_comp.gds")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit                                                        # noqa: E402 (layout/kit.py)
+from kit import UM, L, PIN, ly, grid, box, via, pcell   # noqa: E402
+
+top, OUT = kit.start("st_comp")
 
 # ---- The schematic's devices (build/netlist/st_comp.spice): name, type, w, l, ng, drain, gate,
 # source, body. Every one is sg13_hv (pmosHV / nmosHV); XR1 is the rhigh load (w 1u l 20u b 6).
@@ -184,39 +189,6 @@ ROWS = [
     ("p", [("AVDD", "M2_6 M1_6 M1_7 M2_7")]),
 ]
 PORTS = ["AVDD", "AVSS", "DVDD", "DVSS", "TA", "TB", "ITH", "THS", "STB", "CMP"]
-
-# ---- Layers (GDS layer, datatype).
-L = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0), v2=(29, 0),
-         m3=(30, 0), v3=(49, 0), m4=(50, 0), v4=(66, 0), m5=(67, 0), tgo=(44, 0), nwell=(31, 0))
-PIN = {"m4": (50, 2)}
-
-ly = pya.Layout()
-ly.dbu = 1.0 / UM
-ly.technology_name = "sg13g2"
-top = ly.create_cell("st_comp")
-pcells = {}
-
-
-def grid(v):                                                      # the kit's 5 nm drawing grid
-    return 5 * round(v * UM / 5)
-
-
-def box(layer, x0, y0, x1, y1):
-    x0, x1 = min(x0, x1), max(x0, x1)
-    top.shapes(ly.layer(*L[layer])).insert(pya.Box(grid(x0), grid(y0), grid(x1), grid(y1)))
-
-
-def via(layer, x, y):                                             # 0.19 um cut at its centre
-    box(layer, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-
-
-def pcell(kind, params):
-    """One kit PCell variant, made once (one at a time) and reused."""
-    key = (kind,) + tuple(sorted(params.items()))
-    if key not in pcells:
-        pcells[key] = ly.create_cell(kind, "SG13_dev", params)
-    return pcells[key]
-
 
 def um(text):
     return float(text[:-1])

@@ -16,8 +16,11 @@ import sys
 
 import pya
 
-UM = 1000
-OUT = os.environ.get("GDS", "build/gds/sw_drv.gds")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import kit                                                        # noqa: E402 (layout/kit.py)
+from kit import UM, L, PIN, TXT, ly, fail, grid, box, via, pcell, place   # noqa: E402
+
+top, OUT = kit.start("sw_drv")
 
 # ---- Devices: name, kind, w, l, ng, (drain, gate, source, bulk) as in the schematic.
 DEV = {
@@ -93,51 +96,6 @@ TWIN.update({v: k for k, v in list(TWIN.items())})
 TIE_NET = {n: (g.rpartition(":")[0].strip() or "AVSS") for r in ROWS for g in r.replace("||", "|").split("|")
            for n in g.rpartition(":")[2].split()}   # each device's tie net (its well's, or AVSS)
 assert sorted(TIE_NET) == sorted(DEV)
-
-L = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), m1=(8, 0), v1=(19, 0), m2=(10, 0), v2=(29, 0),
-         m3=(30, 0), v3=(49, 0), m4=(50, 0), v4=(66, 0), m5=(67, 0), tv1=(125, 0), tm1=(126, 0),
-         tgo=(44, 0), nwell=(31, 0), psd=(14, 0))
-PIN = {"m2": (10, 2), "m4": (50, 2)}
-TXT = {"m2": (10, 25), "m4": (50, 25)}
-
-ly = pya.Layout()
-ly.dbu = 1.0 / UM
-ly.technology_name = "sg13g2"
-top = ly.create_cell("sw_drv")
-pcells = {}
-
-
-def fail(message):
-    """Stops with exit status 1 (KLayout ends a script that raises SystemExit with status 0)."""
-    sys.stderr.write("%s: %s\n" % (os.path.basename(OUT), message))
-    sys.exit(1)
-
-
-def grid(v):
-    return 5 * round(v * UM / 5)
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(ly.layer(*L[layer])).insert(pya.Box(grid(x0), grid(y0), grid(x1), grid(y1)))
-
-
-def via(layer, x, y, half=0.095):
-    box(layer, x - half, y - half, x + half, y + half)
-
-
-def pcell(kind, params):
-    key = (kind,) + tuple(sorted(params.items()))
-    if key not in pcells:
-        pcells[key] = ly.create_cell(kind, "SG13_dev", params)
-    return pcells[key]
-
-
-def place(kind, x, y, params):
-    """The PCell at (x, y); returns the x of its Metal1 strips."""
-    cell = pcell(kind, params)
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(grid(x), grid(y))))
-    strips = pya.Region(cell.begin_shapes_rec(ly.layer(*L["m1"]))).merged()
-    return sorted(x + b.bbox().center().x / UM for b in strips.each())
 
 
 def params(name):
@@ -484,7 +442,7 @@ else:                                              # beside it, to the right
     strap = (cap_x + CAP - 1.0, yg - 0.9, xi + 0.9, yg + 0.9)
 box("m5", xi - 0.5, yg - 0.5, xi + 0.5, yg + 0.5)
 via("v4", xi, yg)
-via("tv1", xi, yg, 0.21)
+via("tv1", xi, yg, 0.42)
 box("tm1", *strap)
 
 # ---- Labels: ports on their Metal4 tracks (a pin shape and its text).
