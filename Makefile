@@ -114,9 +114,9 @@ seq_rtl:
 seq_flow:
 	bash flow/st_seq.sh
 
-# The drawn leaves: layout/NAME.py places the kit's PCells in KLayout (with the drawing primitives
-# of layout/kit.py) and writes build/gds/NAME.gds (not committed); signoff/NAME.toml checks it (drc, lvs, pex and its block row), and the benches
-# simulate its extraction (make pex). Both are rebuilt when what they are made from changes, so
+# The drawn leaves: layout/NAME.py places the kit's PCells in KLayout (with the drawing
+# primitives of layout/kit.py) and writes build/gds/NAME.gds (not committed); signoff/NAME.toml
+# checks it (drc, lvs, pex and its block row), and the benches simulate its extraction (make pex). Both are rebuilt when what they are made from changes, so
 # `make test` after `make dnl` does not draw and extract a leaf again.
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout PDK_ROOT=$(PDK_ROOT) klayout -zz
 DRAWN   := ladder_core vi_conv cas_bias sw_drv st_comp out_load en_ctl

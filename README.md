@@ -10,10 +10,12 @@ compares every bit with the sum of its lower bits and the terminating unit, agai
 
 Status: the whole DAC at transistor level with its power-down mode (pin EN), its Verilog-A
 model, the self-test sequencer's RTL bench and OpenROAD flow, tested measurement scripts
-(tests/), and a datasheet (docs/datasheet.md). Not signed off as a whole: ladder_core's area goal is open (signoff/ladder_core.toml: SIGNOFF OPEN); the macro's own configuration passed in the last two whole runs (below), one of them over CI's run budget.
-ladder_core is drawn (a common-centroid array, layout/ladder_core.py), clean in DRC and LVS, and
-every row of the macro simulates its extraction; the other blocks are schematics with estimated
-wire loads. What is not met or not built yet is listed in `signoff/pending`, which CI prints.
+(tests/), and a datasheet (docs/datasheet.md). Every leaf is drawn (layout/NAME.py, each a short
+KLayout script with the matching its block needs), each clean in DRC and LVS in its own
+configuration (signoff/NAME.toml) with one row on the block alone, and every row of the macro
+simulates the leaves' extractions. The macro is not assembled yet: the routes between the leaves
+are estimated (spice/wire_loads.spice). @STATUS@
+What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -36,11 +38,14 @@ wire loads. What is not met or not built yet is listed in `signoff/pending`, whi
  st_seq (SystemVerilog, 10 MHz): CLK RSTN START EN CMP ─► TA[7:0] TB[7:0] TT THS STB FLAG[7:0] DONE
 ```
 
-Leaves, one block a file, drawn in xschem (cells/): vi_conv, cas_bias, ladder_core, sw_drv,
-st_comp, out_load, en_ctl. The level above them is hand-written SPICE (spice/blom_ladder.spice) with
-the estimated wire loads of the routes outside ladder_core (spice/wire_loads.spice). Ports:
-docs/interfaces.md. ladder_core's layout (`make layout`, a KLayout script with the kit's
-PCells; picture `make layout-png`):
+Leaves, one block a file, drawn in xschem (cells/) and laid out by a KLayout script each
+(layout/): vi_conv, cas_bias, ladder_core, sw_drv (drawn once, with the MSB leg's output stage,
+and placed nine times), st_comp, out_load, en_ctl. The level above them is hand-written SPICE
+(spice/blom_ladder.spice) with the estimated wire loads of the routes between them
+(spice/wire_loads.spice). Ports: docs/interfaces.md. The layouts (`make layout`; pictures `make
+layout-png`): [vi_conv](docs/vi_conv.png), [cas_bias](docs/cas_bias.png),
+[sw_drv](docs/sw_drv.png), [st_comp](docs/st_comp.png), [out_load](docs/out_load.png),
+[en_ctl](docs/en_ctl.png), and ladder_core:
 
 ![ladder_core, 360 um x 232 um](docs/ladder_core.png)
 
@@ -113,18 +118,18 @@ that answers each: doc/design_review.rst.
 
 Needs, on the machine: `signoff` (the project's sign-off command), ngspice 45 with the IHP
 SG13G2 kit under $PDK_ROOT (default /opt/pdk), xschem, KLayout, Magic and netgen (used by
-signoff for the drawn ladder_core), Icarus Verilog, OpenVAF (the Verilog-A model),
+signoff for the drawn leaves), Icarus Verilog, OpenVAF (the Verilog-A model),
 OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow) with OpenROAD and Yosys (the
 sequencer's flow), Python 3 (numpy and scipy are installed by the make targets where missing;
 matplotlib only by `make plots`).
 
     make dnl            # INL and DNL of all 256 codes at the typical corner (CORNER=slow|fast)
-    make test           # what CI runs: netlists, RTL, the model, the drawn ladder_core and its
-                        # extraction, then signoff run signoff/blom_ladder.toml with the
-                        # measurement scripts' tests and signoff/ladder_core.toml beside it
+    make test           # what CI runs: netlists, RTL, the model, the drawn leaves and their
+                        # extractions, then signoff run signoff/blom_ladder.toml with the
+                        # measurement scripts' tests and each leaf's signoff/NAME.toml beside it
 
 Both do their own set-up from a fresh clone (netlists from the schematics, the sequencer for
-co-simulation, the compiled model, the ladder's layout and extraction, the Python packages).
+co-simulation, the compiled model, the leaves' layouts and extractions, the Python packages).
 Also, each with CORNER=typ|slow|fast (another corner name is an error): `make psrr` (the
 output's ripple for 100 mV p-p on AVDD, on DVDD and on DVSS against AVSS, in mV and LSB), `make selftest` (each bit's pass/fail flag on the unfaulted
 part and the three fault cases), `make yield` (200 mismatch seeds on the model: the INL and
@@ -133,15 +138,15 @@ measurement scripts' tests alone (tests/run_tests.py, Python's unittest; a faili
 in signoff/pending as tests:ID is printed as a listed miss). `make model` compiles
 model/blom_ladder.va; `make seq_rtl` runs the sequencer's RTL bench and `make seq_flow` its
 OpenROAD flow (flow/st_seq.sh: slack at slow and fast, the kit's KLayout DRC). `make layout`
-writes build/gds/ladder_core.gds, `make pex` its extraction for the benches (each transistor's
-fingers joined, layout/join_fingers.py), `make layout-png` the picture above, `make plots` the
+writes build/gds/NAME.gds for every leaf, `make pex` their extractions for the benches (each
+transistor's fingers joined, layout/join_fingers.py), `make layout-png` the pictures above, `make plots` the
 datasheet's plots (docs/plots.py, from fresh runs of the dnl, step and yield benches).
 
-Sign-off: `signoff run signoff/ladder_core.toml` (the drawn ladder_core: DRC, LVS,
-extraction, its split row) and `signoff run signoff/blom_ladder.toml` (every row of the
-macro), both run by `make test` (ladder_core's log, and the script tests', are printed after the
-macro's, from build/test). The last line of each is its verdict: only SIGNOFF PASS is
-signed off; SIGNOFF OPEN means that everything that failed is on the pending list. The corner
+Sign-off: `signoff run signoff/NAME.toml` for each leaf (its layout's DRC, LVS and extraction,
+and its row on the block alone) and `signoff run signoff/blom_ladder.toml` (every row of the
+macro), all run by `make test` (the leaves' logs, and the script tests', are printed after the
+macro's, from build/test). The last line of each is its verdict: only SIGNOFF PASS is signed
+off; SIGNOFF OPEN means that everything that failed is on the pending list. The corner
 crossings outside the locked corners are run by hand (signoff/crossings.toml, docs/corners.md).
 
 Datasheet: docs/datasheet.md (use, pins, supplies, every row's figure, the self-test's flags

@@ -211,6 +211,10 @@ The drawn ladder_core (layout/ladder_core.py; 360.0 um x 231.9 um):
 
 ![ladder_core](ladder_core.png)
 
+The other drawn leaves (layout/NAME.py, `make layout-png`): [vi_conv](vi_conv.png),
+[cas_bias](cas_bias.png), [sw_drv](sw_drv.png), [st_comp](st_comp.png), [out_load](out_load.png),
+[en_ctl](en_ctl.png).
+
 Each plot's footer names its run and commit; `make plots` draws them again (docs/plots.py).
 
 ## Behavioural model
