@@ -132,7 +132,9 @@ build/gds/%.gds: layout/%.py layout/kit.py
 # schematic draws it (the benches' run time; its header says why). signoff/blom_ladder.toml
 # simulates build/pex/NAME.spice (its `extracted` key); signoff/NAME.toml keeps Magic's own
 # netlist for its pex check and its block row.
-PEX     := $(DRAWN:%=build/pex/%.spice)
+# The macro's rows simulate ladder_core's extraction alone for now (signoff/blom_ladder.toml says
+# why); `make build/pex/NAME.spice` writes any other leaf's.
+PEX     := build/pex/ladder_core.spice
 pex: $(PEX)
 
 build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/join_fingers.py signoff/%.toml

@@ -14,8 +14,9 @@
 *   from the ladder's edge; vi_conv and cas_bias to the left of the ladder's top-left
 *   corner, about 100 um from the reference string, the cascode row and the driver row.
 *
-* ---- The leaves' own routes are not here: every leaf is drawn (layout/NAME.py) and every row
-* ---- simulates its extracted netlist, which carries its own wiring capacitance.
+* ---- The leaves' own routes are not here: ladder_core's are in its extraction, which every row
+* ---- simulates; the other leaves are drawn (layout/NAME.py), but the macro's rows simulate their
+* ---- schematics for now (signoff/blom_ladder.toml says why), without their routes.
 *
 * ---- top level: routes between the blocks, kept until the assembled macro's extraction.
 * outputs from the ladder's edge to out_load (100 um) and on to the pins (100 um)

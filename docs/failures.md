@@ -569,3 +569,33 @@ between bit 7 and its lower bits (its DNL at 127 -> 128 is 0.49 LSB, within the 
 the trip's added current, 1.5 LSB less that difference, lay outside the 1 uA searched. Fix: the
 searches run from 0.5 to 2.5 uA, 1 uA either side of the nominal trip, wide enough for a bit at
 the DNL limit; the figures' formula and limits are unchanged.
+
+F58. The CI run of commit 5283b1f, every leaf drawn and extracted: 11 of 30 dnl runs (1 at typ, 6
+at slow, 4 at fast), the self-test bench's four slow runs, st_threshold at slow and two model
+runs stopped with 'timestep too small', each about 3 ns after a code or test edge, while the
+drivers switch (ngspice names node vref or none). The run also took 2,144 s for the macro's rows
+(271 CPU-minutes of runs against about 200 with the schematic leaves: dnl 106, st_threshold 57,
+selftest 40, model 28). Attempts, each with `signoff sim signoff/blom_ladder.toml BENCH --corner
+C` on scratch copies or with ngspice on copies of a failed run's deck (slow sample 3, stopped at
+3.2 us; slow sample 2, at 6.4 us):
+1. sw_drv's 210 coupling capacitors between signals each split into two to AVSS (every net
+   keeping its total capacitance): the copy of slow sample 3 ran through, but the dnl bench at slow
+   then stopped in 3 of 11 runs and the self-test at slow in all five.
+2. The other solver settings on the deck of slow sample 2: Newton's iteration limit itl4 100,
+   gmin 1e-10, abstol 1e-10 with vntol 1e-5, and trapezoidal integration all stopped; rshunt 1e9
+   (from 1e11) and trtol 300 (from 600) ran through, but rshunt 1e9 in the dnl bench at fast then
+   stopped 9 of 11 runs; st_threshold, which stopped too, already runs at trtol 20.
+3. One leaf at a time back to its schematic in that deck: with vi_conv, cas_bias or st_comp
+   schematic the run went through, with sw_drv schematic it stopped at 5.0 us, with en_ctl and
+   out_load schematic at the same 6.4 us; with sw_drv schematic and the rest extracted the dnl
+   bench at slow stopped in 2 of 11 runs, at fast in 1 of 11, and the self-test at slow in 2 of 5.
+4. sw_drv alone extracted (with ladder_core), the other leaves schematic: the dnl bench stopped in
+   5 of 11 runs at slow and 5 of 11 at fast, the self-test at slow in all five; the glitch row then
+   read 8.44, 9.50 and 6.36 pV*s at typ, slow and fast.
+The stops move with any change to the netlist, so no single capacitor or setting tried is their
+cause; the extracted driver makes them frequent. Kept, for now: the macro's rows simulate
+ladder_core's extraction and the other leaves' schematics, as before the leaves were drawn, and
+each leaf's own configuration judges its drawing on its extraction; signoff/pending
+leaves_extracted_in_macro holds the rest, with these attempts. On the schematic driver the glitch
+row misses (17.65, 18.0 and 14.85 pV*s at typ, slow and fast): its input buffer is sized for the
+drawn driver's routes (F52), which the schematic leaves out (signoff/pending, the glitch row).
