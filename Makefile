@@ -154,7 +154,7 @@ docs/%.png: build/gds/%.gds layout/png.py
 # script tests and the leaves' sign-offs (a few minutes, one after another on one core) run beside
 # the macro's (about half an hour on eight): their logs, in build/test, are printed after it. All
 # run; the target fails if any fails.
-test: deps netlists rtl model pex
+test: deps netlists rtl model layout pex
 	@mkdir -p build/test; status=0; \
 	  $(PYTHON) tests/run_tests.py > build/test/unit.log 2>&1 & unit=$$!; \
 	  ( s=0; for c in $(DRAWN); do signoff run -j 1 signoff/$$c.toml > build/test/$$c.log 2>&1 || s=1; done; exit $$s ) & leaves=$$!; \

@@ -132,7 +132,7 @@ N 880 -70 880 -50 {}
 N 880 -70 930 -70 {}
 N 930 -70 980 -70 {}
 C {lab_pin.sym} 930 -70 0 1 {name=l43 sig_type=std_logic lab=NB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -120 0 0 {name=MON1 l=0.45u w=20.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -120 0 0 {name=MON1 l=0.45u w=10.25u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -150 0 1 {name=l44 sig_type=std_logic lab=VSWH}
 C {lab_pin.sym} 1020 -120 0 1 {name=l45 sig_type=std_logic lab=VSWH}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -20 0 0 {name=MON2 l=0.45u w=2.56u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -221,7 +221,7 @@ N 880 430 880 450 {}
 N 880 430 930 430 {}
 N 930 430 980 430 {}
 C {lab_pin.sym} 930 430 0 1 {name=l80 sig_type=std_logic lab=PB}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 380 0 0 {name=MOP1 l=0.45u w=20.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 380 0 0 {name=MOP1 l=0.45u w=10.25u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 350 0 1 {name=l81 sig_type=std_logic lab=VSWH}
 C {lab_pin.sym} 1020 380 0 1 {name=l82 sig_type=std_logic lab=VSWH}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 480 0 0 {name=MOP2 l=0.45u w=2.56u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -241,9 +241,9 @@ T {(1.08 V, ss, -40 C). MN2, MN3 3u, gates at AVDD level: open unless TA or TB.}
 T {MN7, MN8 0.3u/1.5u: a weak cross pair; MN7 paces NX's rise, so GN falls late.} 640 70 0 0 0.15 0.15 {}
 T {MNA1/MNA2 2u/1u: a light load on NX. MNB1/MNB2 8u/4u: strong, so its delay} 640 85 0 0 0.15 0.15 {}
 T {hardly changes with the output stage it drives.} 640 100 0 0 0.15 0.15 {}
-T {MON1 20.5u (four fingers), MON2 2.56u: the MSB leg's stage, one size for all nine legs. The rising} 640 125 0 0 0.15 0.15 {}
-T {gate (MON1) sets when a leg's current moves: twice the (64 + 18)/8 um of a per-leg stage, so the} 640 140 0 0 0.15 0.15 {}
-T {MSB's heavy gate rises nearer the light legs' (glitch at fast 11.6 -> 6.8 pV*s; a stronger MON2 was worse).} 640 155 0 0 0.15 0.15 {}
+T {MON1 10.25u (two fingers), MON2 2.56u: the MSB leg's stage, (64 + 18)/8 and /32 um, one size for all nine} 640 125 0 0 0.15 0.15 {}
+T {legs. Twice MON1 brought the glitch at fast from 11.6 to 6.8 pV*s, but its edges into the light legs' gates} 640 140 0 0 0.15 0.15 {}
+T {stopped a third of the dnl runs with 'timestep too small' (docs/failures.md F58).} 640 155 0 0 0.15 0.15 {}
 T {MSB leg at typ: GN rises (10-90 %) in 0.19 ns and falls in 0.15 ns; the interlock, not a weak} 640 170 0 0 0.15 0.15 {}
 T {pull-down, sets the crossing: the rising gate is at VSWH about 1.3 ns before the falling one leaves it.} 640 185 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 960 0 0 {name=MTA4 l=1u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}

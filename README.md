@@ -12,9 +12,10 @@ Status: the whole DAC at transistor level with its power-down mode (pin EN), its
 model, the self-test sequencer's RTL bench and OpenROAD flow, tested measurement scripts
 (tests/), and a datasheet (docs/datasheet.md). Every leaf is drawn (layout/NAME.py, each a short
 KLayout script with the matching its block needs), each clean in DRC and LVS in its own
-configuration (signoff/NAME.toml) with one row on the block alone, and every row of the macro
-simulates the leaves' extractions. The macro is not assembled yet: the routes between the leaves
-are estimated (spice/wire_loads.spice). @STATUS@
+configuration (signoff/NAME.toml) with one row on the block alone on its extraction. The macro's
+rows simulate ladder_core's extraction and the other leaves' schematics: with every leaf
+extracted, transient runs stopped with 'timestep too small' (docs/failures.md F58). The macro is
+not assembled yet: the routes between the leaves are estimated (spice/wire_loads.spice). @STATUS@
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
@@ -124,12 +125,13 @@ sequencer's flow), Python 3 (numpy and scipy are installed by the make targets w
 matplotlib only by `make plots`).
 
     make dnl            # INL and DNL of all 256 codes at the typical corner (CORNER=slow|fast)
-    make test           # what CI runs: netlists, RTL, the model, the drawn leaves and their
-                        # extractions, then signoff run signoff/blom_ladder.toml with the
+    make test           # what CI runs: netlists, RTL, the model, the drawn leaves and ladder_core's
+                        # extraction, then signoff run signoff/blom_ladder.toml with the
                         # measurement scripts' tests and each leaf's signoff/NAME.toml beside it
 
 Both do their own set-up from a fresh clone (netlists from the schematics, the sequencer for
-co-simulation, the compiled model, the leaves' layouts and extractions, the Python packages).
+co-simulation, the compiled model, the leaves' layouts and ladder_core's extraction, the Python
+packages).
 Also, each with CORNER=typ|slow|fast (another corner name is an error): `make psrr` (the
 output's ripple for 100 mV p-p on AVDD, on DVDD and on DVSS against AVSS, in mV and LSB), `make selftest` (each bit's pass/fail flag on the unfaulted
 part and the three fault cases), `make yield` (200 mismatch seeds on the model: the INL and
@@ -138,8 +140,9 @@ measurement scripts' tests alone (tests/run_tests.py, Python's unittest; a faili
 in signoff/pending as tests:ID is printed as a listed miss). `make model` compiles
 model/blom_ladder.va; `make seq_rtl` runs the sequencer's RTL bench and `make seq_flow` its
 OpenROAD flow (flow/st_seq.sh: slack at slow and fast, the kit's KLayout DRC). `make layout`
-writes build/gds/NAME.gds for every leaf, `make pex` their extractions for the benches (each
-transistor's fingers joined, layout/join_fingers.py), `make layout-png` the pictures above, `make plots` the
+writes build/gds/NAME.gds for every leaf, `make pex` ladder_core's extraction for the benches
+(each transistor's fingers joined, layout/join_fingers.py; `make build/pex/NAME.spice` any other
+leaf's), `make layout-png` the pictures above, `make plots` the
 datasheet's plots (docs/plots.py, from fresh runs of the dnl, step and yield benches).
 
 Sign-off: `signoff run signoff/NAME.toml` for each leaf (its layout's DRC, LVS and extraction,

@@ -592,8 +592,17 @@ C` on scratch copies or with ngspice on copies of a failed run's deck (slow samp
 4. sw_drv alone extracted (with ladder_core), the other leaves schematic: the dnl bench stopped in
    5 of 11 runs at slow and 5 of 11 at fast, the self-test at slow in all five; the glitch row then
    read 8.44, 9.50 and 6.36 pV*s at typ, slow and fast.
+5. The CI run of commit 6cdbe6c, every leaf but ladder_core as schematic, stopped 12 of 30 dnl
+   runs and one self-test run all the same: the schematic driver alone is enough. On its
+   schematic, at typ (`signoff sim signoff/blom_ladder.toml dnl --corner typ`, 11 runs each): the
+   input buffer and CDG back to their first cut's sizes (F52, F56), 5 of 11 runs stopped; the
+   output PMOS MON1 and MOP1 back to 10.25 um (from F51's 20.5 um), none of the runs had stopped
+   when they were ended at about 80 % of the count. The twice-strong rising edge into the light
+   legs' gates (the same stage now drives all nine legs) is what stops them. Kept: MON1 and MOP1
+   at 10.25 um; the glitch row, a stretch row, waits (F51's 11.6 and 10.9 pV*s at fast and slow on
+   the schematic with that stage).
 The stops move with any change to the netlist, so no single capacitor or setting tried is their
-cause; the extracted driver makes them frequent. Kept, for now: the macro's rows simulate
+cause. Kept, for now: the macro's rows simulate
 ladder_core's extraction and the other leaves' schematics, as before the leaves were drawn, and
 each leaf's own configuration judges its drawing on its extraction; signoff/pending
 leaves_extracted_in_macro holds the rest, with these attempts. On the schematic driver the glitch
