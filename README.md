@@ -15,7 +15,7 @@ KLayout script with the matching its block needs), each clean in DRC and LVS in 
 configuration (signoff/NAME.toml) with one row on the block alone on its extraction. The macro's
 rows simulate ladder_core's extraction and the other leaves' schematics: with every leaf
 extracted, transient runs stopped with 'timestep too small' (docs/failures.md F58). The macro is
-not assembled yet: the routes between the leaves are estimated (spice/wire_loads.spice). @STATUS@
+not assembled yet: the routes between the leaves are estimated (spice/wire_loads.spice). Not signed off: the last whole runs did not pass (below).
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
@@ -51,6 +51,39 @@ layout-png`): [vi_conv](docs/vi_conv.png), [cas_bias](docs/cas_bias.png),
 ![ladder_core, 360 um x 232 um](docs/ladder_core.png)
 
 ## Results
+
+The last whole runs (`.ci/run` on clean clones, 8 cores, empty HOME) did not pass, and the table
+below is still the older run's (commit f6650db, before the leaves were drawn and before sw_drv
+became one cell):
+
+| Run (commit) | Macro's rows on | Verdicts | Time |
+|---|---|---|---|
+| 5283b1f | every leaf extracted | blom_ladder SIGNOFF FAIL: 11 of 30 dnl runs, the self-test's slow runs, st_threshold at slow and two model runs stopped with 'timestep too small'; the leaves' own configurations: ladder_core and out_load SIGNOFF OPEN (area goal; mismatch row), vi_conv, cas_bias, sw_drv, st_comp, en_ctl SIGNOFF PASS; 196 script tests passed | 42.2 min, 276 CPU-minutes of user time |
+| 6cdbe6c | ladder_core extracted, the other leaves' schematics | blom_ladder SIGNOFF FAIL: 12 of 30 dnl runs and one self-test run stopped the same way; the leaves' configurations failed because `make test` did not draw their layouts (mended in a263739) | 26.5 min, 185 CPU-minutes of user and system time |
+| a263739 | as 6cdbe6c, the driver's output PMOS back at 10.25 um | dnl runs at slow (samples 2, 4, 6) stopped the same way again | (running when this was written) |
+
+The cause is numerical and moves with any change to the netlist: the stops come at the drivers'
+edges, and the one-size driver (the MSB leg's stage in all nine legs) makes them frequent
+(docs/failures.md F58; signoff/pending leaves_extracted_in_macro and ci_run_budget).
+
+The drawn leaves, each in its own configuration (signoff/NAME.toml: DRC, LVS, extraction and one
+row on the block alone at typ, slow and fast; verdicts of the run of 5283b1f, whose layouts
+`make layout` draws again the same but for sw_drv's output stage):
+
+| Leaf | Box (um2) | Matching | Its row on the block alone | Verdict |
+|---|---|---|---|---|
+| ladder_core | 83,505 | 66 units point-symmetric, strings interleaved; dummies; guard ring | ladder_split <= 0.25 LSB | SIGNOFF OPEN (area goal) |
+| vi_conv | 30,398 | mirror units in one common-centroid row with dummies; input pair ABBA; Rset's 25 units in a row with dummies | phase margin >= 60 deg, IREF within 1 % | SIGNOFF PASS |
+| cas_bias | 50,297 | replica and regulator pairs ABBA; VSWH's MIMs over its MOS capacitor | VCAS margin >= 150 mV, VSWH droop <= 10 mV | SIGNOFF PASS |
+| sw_drv | 2,095 (x 9) | latch N's and latch P's chains as two halves, routed alike | GP/GN crossing >= 0.75 VSWH, delay <= 5 ns | SIGNOFF PASS |
+| st_comp | 66,241 | mirror 8 + 8 units ABBA/BAAB; preamp pair cross-quad; rhigh between dummies; latch mirrored | every trip within 1.5 +- 0.35 LSB | SIGNOFF PASS |
+| out_load | 1,552 | the two loads' units ABABAB with a dummy at each end | each load 2 kOhm +- 20 %, match 0.5 % | SIGNOFF OPEN (the match with mismatch) |
+| en_ctl | 511 | none | levels within 0.1 V, delay <= 100 ns | SIGNOFF PASS |
+
+The leaves' boxes sum to 251,359 um2 before the top level's routes, over the architecture's
+0.2 mm2 for the whole macro (signoff/pending macro_area).
+
+The older run's table (commit f6650db, 2026-12-23):
 
 All figures below come from one run, `.ci/run` (it runs `make test`: `signoff run
 signoff/blom_ladder.toml` with the measurement scripts' tests and `signoff run

@@ -1,7 +1,8 @@
 # blom-ladder datasheet
 
 8-bit current-steering DAC hard macro for IHP SG13G2, with an on-chip self-test.
-Status: not signed off (see "Sign-off status" below).
+Status: not signed off (see "Sign-off status" below); its figures are the CI run of commit f6650db,
+before the leaves were drawn.
 
 ## What it is
 
@@ -272,5 +273,6 @@ pins (DR16), which come with drawing vi_conv and cas_bias; and st_threshold's st
 31.3 minutes and 218 CPU-minutes, a second run of the same circuits and benches (commit 8281542),
 with the same figures, 27.7 and 192.
 
-The blocks other than ladder_core are not drawn: their rows ran on schematics with estimated
-wire loads.
+Since that run every leaf is drawn, each in its own configuration (README.md, Results); the
+macro's later whole runs did not pass: their dnl runs stopped with 'timestep too small' at the
+drivers' edges (docs/failures.md F58), and this datasheet's figures are still that run's.
