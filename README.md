@@ -60,7 +60,7 @@ became one cell):
 |---|---|---|---|
 | 5283b1f | every leaf extracted | blom_ladder SIGNOFF FAIL: 11 of 30 dnl runs, the self-test's slow runs, st_threshold at slow and two model runs stopped with 'timestep too small'; the leaves' own configurations: ladder_core and out_load SIGNOFF OPEN (area goal; mismatch row), vi_conv, cas_bias, sw_drv, st_comp, en_ctl SIGNOFF PASS; 196 script tests passed | 42.2 min, 276 CPU-minutes of user time |
 | 6cdbe6c | ladder_core extracted, the other leaves' schematics | blom_ladder SIGNOFF FAIL: 12 of 30 dnl runs and one self-test run stopped the same way; the leaves' configurations failed because `make test` did not draw their layouts (mended in a263739) | 26.5 min, 185 CPU-minutes of user and system time |
-| a263739 | as 6cdbe6c, the driver's output PMOS back at 10.25 um | dnl runs at slow (samples 2, 4, 6) stopped the same way again | (running when this was written) |
+| a263739 | as 6cdbe6c, the driver's output PMOS back at 10.25 um | 6 of 30 dnl runs stopped the same way (slow samples 2, 4, 6, 9, 10 and fast sample 7; none at typ), so blom_ladder cannot pass; the rest of the run had not finished when this was written | - |
 
 The cause is numerical and moves with any change to the netlist: the stops come at the drivers'
 edges, and the one-size driver (the MSB leg's stage in all nine legs) makes them frequent
