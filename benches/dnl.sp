@@ -15,8 +15,13 @@ blom-ladder dnl bench: Vp - Vn at all 256 codes, INL and DNL by benches/linearit
 * drawn ladder stopped with 'timestep too small' at an input edge at trtol 300 and 1000 and
 * with itl4 100; at 1e11 (10 pS, 36 pA at most) they run through in the same time, and
 * their figures lie 0.0003..0.0004 LSB above those of runs at 1e12 and trtol 100 (F42).
+* benches/edge_steps.spice adds five breakpoints in every code's first 3 ns, where the input
+* ramp runs and the drivers switch (F59): without them 5 of 10 mismatch samples at slow and 1 of
+* 10 at fast stopped with 'timestep too small'; with them none of 10 at slow and none of 10 at
+* fast (scratch decks of those samples), at about 30 % more time.
 .include benches/macro_tb.spice
 .include benches/st_idle.spice
+.include benches/edge_steps.spice
 vavdd AVDD 0 {vdd}
 vdvss DVSS 0 0
 vdvdd DVDD DVSS {dvdd}

@@ -2,7 +2,7 @@
 * the cells in front of it and runs it in one ngspice session, so that every figure below comes
 * from one mismatch draw of the whole netlist: design review DR9).
 * 1. The dnl bench's count: the whole macro, self-test idle, codes in Gray order, each held
-*    100 ns (benches/dnl.sp says why: time steps, trtol, KLU and rshunt); wrdata writes
+*    100 ns (benches/dnl.sp says why: time steps, trtol, KLU, rshunt and the edges' breakpoints); wrdata writes
 *    Vp - Vn and the two output currents (monitors vmop, vmon in spice/blom_ladder.spice).
 * 2. Operating points at held codes (the code sources' dc values, altered):
 *    code 255: each load and the steered current on OUTN; OUTN's ladder side 100 mV lower
@@ -11,6 +11,7 @@
 *    code 0:   the same on OUTP; TT high, the terminating unit's current on TA (monitor vmta).
 .include benches/macro_tb.spice
 .include benches/st_idle.spice
+.include benches/edge_steps.spice
 vavdd AVDD 0 {vdd}
 vdvss DVSS 0 0
 vdvdd DVDD DVSS {dvdd}

@@ -608,3 +608,31 @@ each leaf's own configuration judges its drawing on its extraction; signoff/pend
 leaves_extracted_in_macro holds the rest, with these attempts. On the schematic driver the glitch
 row misses (17.65, 18.0 and 14.85 pV*s at typ, slow and fast): its input buffer is sized for the
 drawn driver's routes (F52), which the schematic leaves out (signoff/pending, the glitch row).
+
+F59. The cause of F58's stops, found on the deck of slow sample 2 from the CI run of commit
+a263739 (every leaf but ladder_core schematic; 'timestep too small' at 10.4028 us, reproduced in
+scratch): with `set ngdebug` ngspice reports 'non-convergence, node vref is nan'. A Newton
+iterate goes to NaN, so every node fails its test and the first one listed (VREF) is named; no
+shorter step recovered from it. The last accepted steps before a stop spanned a whole driver edge
+(GP3 from 2.55 to 0.53 V in one 0.4 ns step) or, at reltol 1e-3, the whole 1 ns input ramp in one
+step (2.600 to 2.601 us). Ten slow mismatch samples each (fast where named), in scratch copies of
+the CI decks, counted stops:
+
+| Change to the dnl deck | Stopped | CPU a run |
+|---|---|---|
+| none (reproduces the CI run's five stops at the same instants) | 5 of 10; fast 1 of 10 | 200 s |
+| maxord 1 (backward Euler) | 1 of 10 | 700 s |
+| reltol 1e-3 at slow | 10 of 10 | - |
+| cap_cmim as an ideal capacitor (its 55 mOhm series resistor gone) | 7 of 10 | - |
+| rppd and rhigh as ideal resistors | 4 of 10 | - |
+| series resistors (0.9..7.5 kOhm) into legs 0..6's gates | 7 of 10 | - |
+| legs 0..6's gate lines loaded to the MSB's capacitance | 1 of 10 | 250 s |
+| twelve breakpoints in each code's first 5 ns | 0 of 10; fast 0 of 10 | 460 s |
+| breakpoints at 0.5, 2.0 and 3.0 ns | 0 of 10; fast 1 of 10 | 270 s |
+| breakpoints at 0.5 and 2.5 ns | 1 of 10 | 255 s |
+| breakpoints at 0.5, 1.5, 2.0, 2.5 and 3.0 ns | 0 of 10; fast 0 of 10 | 260 s |
+
+(CPU figures of the last five rows come from runs that shared the cores two to one.) The twelve
+breakpoints moved the sampled values by 0.5 uV at slow and 8 uV (0.002 LSB) at fast. Kept: the five
+breakpoints, benches/edge_steps.spice, in the dnl and model benches. Not yet run: the whole CI with
+them, the typical corner with them, and the macro's rows with the other leaves extracted.
