@@ -2,8 +2,9 @@
 * the cells in front of it and runs it in one ngspice session, so that every figure below comes
 * from one mismatch draw of the whole netlist: design review DR9).
 * 1. The dnl bench's count: the whole macro, self-test idle, codes in Gray order, each held
-*    100 ns (benches/dnl.sp says why: time steps, trtol, KLU, rshunt and the edges' breakpoints); wrdata writes
-*    Vp - Vn and the two output currents (monitors vmop, vmon in spice/blom_ladder.spice).
+*    100 ns (benches/dnl.sp says why: time steps, trtol, KLU, rshunt and the edges'
+*    breakpoints); wrdata writes Vp - Vn and the two output currents (monitors vmop, vmon in
+*    spice/blom_ladder.spice).
 * 2. Operating points at held codes (the code sources' dc values, altered):
 *    code 255: each load and the steered current on OUTN; OUTN's ladder side 100 mV lower
 *              (its monitor at -0.1 V), for the output resistance; AVDD 50 mV up and down, for
