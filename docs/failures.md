@@ -636,3 +636,8 @@ the CI decks, counted stops:
 breakpoints moved the sampled values by 0.5 uV at slow and 8 uV (0.002 LSB) at fast. Kept: the five
 breakpoints, benches/edge_steps.spice, in the dnl and model benches. Not yet run: the whole CI with
 them, the typical corner with them, and the macro's rows with the other leaves extracted.
+The clean-clone CI run of commit eb07a0c ran all 30 dnl runs through (worst DNL 0.4521 LSB, fast
+sample 9; worst INL 0.2639 LSB, slow sample 9; the mid-scale sigma 0.150 LSB at typ), but the model
+bench's typical sample 2 stopped at 12.0012 us, 1.2 ns after a code edge, between the breakpoints at
+1.0 and 1.5 ns: the five breakpoints are not enough for every run. Not yet tried: a breakpoint at
+1.25 ns, or the twelve of the table above in the model bench alone.
