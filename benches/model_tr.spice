@@ -39,10 +39,13 @@ bd1 iD1 0 V = V(g1) * V(DVDD)
 bd0 iD0 0 V = V(g0) * V(DVDD)
 .csparam vdd_run = {vdd}
 .csparam dvdd_run = {dvdd}
-* Newton's tolerance in the count as the dnl bench's: reltol 1e-3 at typ and fast, 1e-4 where
-* trtol is lower; the operating points below difference currents (the output resistance, the
-* supply gain) and all run at 1e-4.
-.options method=gear reltol=1e-3 trtol=1000 klu rshunt=1e12
+* Newton's tolerance and rshunt in the count as the dnl bench's: reltol 1e-3 at typ and fast,
+* 1e-4 where trtol is lower; rshunt 1e11 (10 pS from every node). At 1e12 the count of typical
+* sample 2 stopped with 'timestep too small' 1.2 ns after a code edge, as F42's dnl runs had
+* (docs/failures.md F60). The operating points below difference currents (the output
+* resistance, the supply gain) and all run at reltol 1e-4 and rshunt 1e12: at 1e11 the shunts'
+* own currents, which follow AVDD, made the supply gain about three times larger.
+.options method=gear reltol=1e-3 trtol=1000 klu rshunt=1e11
 .control
 if vdd_run < 3.15
   option trtol=600 reltol=1e-4
@@ -57,7 +60,7 @@ set wr_vecnames
 save v(OUTP) v(OUTN) v(AVDD) i(v.xdut.vmop) i(v.xdut.vmon) i(v.xdut.vmta)
 tran 10n 25.6u
 wrdata model_tr_wave.txt v(OUTP) v(OUTN) i(v.xdut.vmop) i(v.xdut.vmon)
-option reltol=1e-4
+option reltol=1e-4 rshunt=1e12
 * -- code 255
 alter vg7 dc=1
 alter vg6 dc=1

@@ -68,8 +68,15 @@ let ok = 1
 * 4 = low at 1 uA and 5 = low at 128 uA with the second slot's timing
 let trips = vector(6)
 let valid = vector(6) * 0
+* st_comp's own configuration (signoff/st_comp.toml) judges the four static trips alone and
+* sets st_comp_trips_only: the second-slot searches, headroom, AVDD current and settling
+* (three quarters of the run's time) are then not run, and their figures not printed.
+let ncase = 6
+if $?st_comp_trips_only
+  let ncase = 4
+end
 let icase = 0
-while icase < 6
+while icase < ncase
   let ibase = 128e-6
   if icase < 2
     let ibase = 1e-6
@@ -174,6 +181,14 @@ end
 alter vda dc = 0
 alter vdb dc = 0
 
+let vmin_a = 10
+let vmin_b = 10
+let settle = vector(2)
+let svalid = vector(2) * 0
+let iavdd = 0
+if $?st_comp_trips_only
+  echo "st_comp_trips_only: the four static trips alone"
+else
 * ---------------- headroom at 128 uA (operating points, both THS states) ----------------
 alter vca dc = 128e-6
 alter vcb dc = 128e-6
@@ -261,6 +276,7 @@ while k < 2
   let k = k + 1
 end
 alter @voff[pulse] = [ 0 0 1n 1n 1n 1 2 ]
+end
 
 echo trips $&trips valid $&valid
 * ---------------- figures (only measured ones are printed, but for trip_lsb's -1) ----------------
@@ -309,7 +325,10 @@ end
 if vmin_b < 10
   echo "tb_min_v = $&vmin_b"
 end
-echo "iavdd_ua = $&iavdd"
+if $?st_comp_trips_only
+else
+  echo "iavdd_ua = $&iavdd"
+end
 if svalid[0] = 1
   let fig = settle[0]
   echo "settle_ns_1 = $&fig"

@@ -641,3 +641,15 @@ sample 9; worst INL 0.2639 LSB, slow sample 9; the mid-scale sigma 0.150 LSB at 
 bench's typical sample 2 stopped at 12.0012 us, 1.2 ns after a code edge, between the breakpoints at
 1.0 and 1.5 ns: the five breakpoints are not enough for every run. Not yet tried: a breakpoint at
 1.25 ns, or the twelve of the table above in the model bench alone.
+
+F60. The model bench's typical sample 2 stopped with 'timestep too small' at 12.0012 us, 1.2 ns
+after a code edge (CI run of commit eb07a0c), while the dnl bench's own typical sample 2 ran
+through. The model bench's count was the dnl bench's but for rshunt: 1e12 there, where F42 had
+moved the dnl bench to 1e11. A scratch copy of the stopped deck stopped at the same instant; with
+rshunt 1e11 it ran through, and so did sample 1 (`ngspice -b` on copies of the CI decks). At 1e11
+the operating points' leg currents moved by 0.03 % and the supply gain came out about three times
+larger (the shunts' own currents follow AVDD), so the operating points go back to 1e12 after the
+count (`option rshunt=1e12` with reltol 1e-4). Fix in benches/model_tr.spice; `signoff sim
+signoff/blom_ladder.toml model --corner typ` then ran the nominal run and all three samples through,
+supply gain 0.008165 %/V as before, dnl_gap 0.0005 LSB nominal and 0.0006..0.0007 LSB in the
+samples.
