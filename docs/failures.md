@@ -653,3 +653,16 @@ count (`option rshunt=1e12` with reltol 1e-4). Fix in benches/model_tr.spice; `s
 signoff/blom_ladder.toml model --corner typ` then ran the nominal run and all three samples through,
 supply gain 0.008165 %/V as before, dnl_gap 0.0005 LSB nominal and 0.0006..0.0007 LSB in the
 samples.
+
+F61. The macro's rows on every leaf's extraction again, after F59's breakpoints (attempt 6 of
+F58, a scratch configuration with every leaf's layout and extraction; `signoff sim CONFIG dnl
+--corner slow` and `signoff sim CONFIG selftest --corner slow` on the circuits of commit 1598ae2):
+5 of the 11 dnl runs at slow stopped with 'timestep too small', all 3.6 to 4.0 ns after a code
+edge (codes 64, 128 and 160, the major carries), past the last breakpoint at 3.0 ns: the extracted
+drivers' edges last longer. With breakpoints every 0.5 ns out to 6.0 ns (scratch copies of the
+five decks) all five ran through, at 410..430 s a run against about 260 s on the schematic
+leaves. The self-test at slow stopped in 4 of its 5 runs (2.25, 3.74, 3.74 and 25.6 us), a bench
+without such breakpoints. Not adopted: the self-test's and the other whole-macro benches' edges
+would need the same treatment, and at 60 % more time a run CI's budget (signoff/pending
+ci_run_budget) is further out of reach. The macro's rows stay on ladder_core's extraction and the
+other leaves' schematics (signoff/pending leaves_extracted_in_macro).
