@@ -14,8 +14,11 @@ model, the self-test sequencer's RTL bench and OpenROAD flow, tested measurement
 KLayout script with the matching its block needs), each clean in DRC and LVS in its own
 configuration (signoff/NAME.toml) with one row on the block alone on its extraction. The macro's
 rows simulate ladder_core's extraction and the other leaves' schematics: with every leaf
-extracted, transient runs stopped with 'timestep too small' (docs/failures.md F58). The macro is
-not assembled yet: the routes between the leaves are estimated (spice/wire_loads.spice). Not signed off: the last whole runs did not pass (below).
+extracted, transient runs stop with 'timestep too small' at the drivers' edges (docs/failures.md
+F58, F61). The macro is not assembled yet: the routes between the leaves are estimated
+(spice/wire_loads.spice). Not signed off: in the last whole run every required row of the macro was met
+and five leaves passed, but ladder_core's area and out_load's match with mismatch are open, and
+CI's run budget is exceeded (Results, below); the glitch row, a stretch row, is missed.
 What is not met or not built yet is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
@@ -52,80 +55,46 @@ layout-png`): [vi_conv](docs/vi_conv.png), [cas_bias](docs/cas_bias.png),
 
 ## Results
 
-The last whole runs (`.ci/run` on clean clones, 8 cores, empty HOME) did not pass, and the table
-below is still the older run's (commit f6650db, before the leaves were drawn and before sw_drv
-became one cell):
+All figures below come from one run: `.ci/run` (which runs `make test`: `signoff run
+signoff/blom_ladder.toml`, with the measurement scripts' tests and each leaf's `signoff run
+signoff/NAME.toml` beside it; and `make dnl` beside that on a pristine copy of the checkout) on a
+clean clone of commit 3ed9b66, 2026-12-24, on 8 cores with an empty HOME, at the corners typ,
+slow and fast (dnl and inl with 10 mismatch samples a corner, the trip points with mismatch on 5
+and the model's gap on 3 typical samples). The macro's rows ran on the drawn ladder_core's
+extraction (fingers joined) with the other leaves' schematics ("met on the schematic" in
+signoff's words; signoff/pending leaves_extracted_in_macro says why). The run took 43.6 minutes
+and 302 CPU-minutes of user and system time, over CI's budget of about 30 minutes and 200
+CPU-minutes (open: signoff/pending ci_run_budget).
 
-| Run (commit) | Macro's rows on | Verdicts | Time |
-|---|---|---|---|
-| 5283b1f | every leaf extracted | blom_ladder SIGNOFF FAIL: 11 of 30 dnl runs, the self-test's slow runs, st_threshold at slow and two model runs stopped with 'timestep too small'; the leaves' own configurations: ladder_core and out_load SIGNOFF OPEN (area goal; mismatch row), vi_conv, cas_bias, sw_drv, st_comp, en_ctl SIGNOFF PASS; 196 script tests passed | 42.2 min, 276 CPU-minutes of user time |
-| 6cdbe6c | ladder_core extracted, the other leaves' schematics | blom_ladder SIGNOFF FAIL: 12 of 30 dnl runs and one self-test run stopped the same way; the leaves' configurations failed because `make test` did not draw their layouts (mended in a263739) | 26.5 min, 185 CPU-minutes of user and system time |
-| a263739 | as 6cdbe6c, the driver's output PMOS back at 10.25 um | 6 of 30 dnl runs stopped the same way (slow samples 2, 4, 6, 9, 10 and fast sample 7; none at typ), so blom_ladder cannot pass; the rest of the run had not finished when this was written | - |
-
-The cause is numerical and moves with any change to the netlist: the stops come at the drivers'
-edges, and the one-size driver (the MSB leg's stage in all nine legs) makes them frequent
-(docs/failures.md F58; signoff/pending leaves_extracted_in_macro and ci_run_budget).
-
-The drawn leaves, each in its own configuration (signoff/NAME.toml: DRC, LVS, extraction and one
-row on the block alone at typ, slow and fast; verdicts of the run of 5283b1f, whose layouts
-`make layout` draws again the same but for sw_drv's output stage):
-
-| Leaf | Box (um2) | Matching | Its row on the block alone | Verdict |
-|---|---|---|---|---|
-| ladder_core | 83,505 | 66 units point-symmetric, strings interleaved; dummies; guard ring | ladder_split <= 0.25 LSB | SIGNOFF OPEN (area goal) |
-| vi_conv | 30,398 | mirror units in one common-centroid row with dummies; input pair ABBA; Rset's 25 units in a row with dummies | phase margin >= 60 deg, IREF within 1 % | SIGNOFF PASS |
-| cas_bias | 50,297 | replica and regulator pairs ABBA; VSWH's MIMs over its MOS capacitor | VCAS margin >= 150 mV, VSWH droop <= 10 mV | SIGNOFF PASS |
-| sw_drv | 2,095 (x 9) | latch N's and latch P's chains as two halves, routed alike | GP/GN crossing >= 0.75 VSWH, delay <= 5 ns | SIGNOFF PASS |
-| st_comp | 66,241 | mirror 8 + 8 units ABBA/BAAB; preamp pair cross-quad; rhigh between dummies; latch mirrored | every trip within 1.5 +- 0.35 LSB | SIGNOFF PASS |
-| out_load | 1,552 | the two loads' units ABABAB with a dummy at each end | each load 2 kOhm +- 20 %, match 0.5 % | SIGNOFF OPEN (the match with mismatch) |
-| en_ctl | 511 | none | levels within 0.1 V, delay <= 100 ns | SIGNOFF PASS |
-
-The leaves' boxes sum to 251,359 um2 before the top level's routes, over the architecture's
-0.2 mm2 for the whole macro (signoff/pending macro_area).
-
-The older run's table (commit f6650db, 2026-12-23):
-
-All figures below come from one run, `.ci/run` (it runs `make test`: `signoff run
-signoff/blom_ladder.toml` with the measurement scripts' tests and `signoff run
-signoff/ladder_core.toml` beside it; and `make dnl` beside that on a pristine copy of the
-checkout) on a clean clone of commit f6650db, 2026-12-23, with an empty HOME, at the corners
-typ, slow and fast (dnl and inl with 10 mismatch samples a corner, the trip points with mismatch
-on 5 and the model's gap on 3 typical samples). Every transistor row ran on the drawn
-ladder_core's extraction (fingers joined) with the other blocks as schematics ("met on the
-schematic" in signoff's words). The run took 31.3 minutes on 8 cores and 218 CPU-minutes of user
-and system time, over the budget of about 30 minutes and 200 CPU-minutes (open: signoff/pending
-ci_run_budget). Verdicts: blom_ladder SIGNOFF PASS: every row, the lock and the three planted
-faults passed; ladder_core SIGNOFF OPEN (drc, lvs, pex, its row and its planted layout fault
-passed; its area goal is open). The measurement scripts' tests: 196 passed, 0 failed. Only
-SIGNOFF PASS on both configurations would sign the macro off. A second run, `.ci/run` on a
-clean clone of commit 8281542 (the same circuits, benches and configuration; the commits between
-change docs and comments only), printed every figure of the table below again and took 27.7
-minutes and 192 CPU-minutes, within the budget: this machine's speed varies between runs
-(docs/failures.md F50).
+Verdicts: blom_ladder SIGNOFF PASS (all 35 rows, the lock and the three planted faults); vi_conv,
+cas_bias, sw_drv, st_comp and en_ctl SIGNOFF PASS; ladder_core SIGNOFF OPEN (its area goal) and
+out_load SIGNOFF OPEN (its match with mismatch), both on the pending list; the measurement
+scripts' tests: 196 passed, 0 failed. Only SIGNOFF PASS on every configuration would sign the
+macro off, and the macro is not assembled yet.
 
 | Row | Quantity | Limit | Worst (where) | Range over the run | Status |
 |---|---|---|---|---|---|
-| dnl | largest \|DNL\|, 10 mismatch samples a corner | <= 0.9 LSB | 0.4522 LSB (fast sample 9) | 0.0638 .. 0.4522 | met |
-| dnl_typ | largest \|DNL\|, nominal devices | <= 0.9 LSB | 0.1371 LSB (typ) | - | met |
-| inl | largest \|INL\|, endpoint fit, 10 samples a corner | <= 1 LSB | 0.2639 LSB (slow sample 9) | 0.0572 .. 0.2639 | met |
+| dnl | largest \|DNL\|, 10 mismatch samples a corner | <= 0.9 LSB | 0.4521 LSB (fast sample 9) | 0.0638 .. 0.4521 | met |
+| dnl_typ | largest \|DNL\|, nominal devices | <= 0.9 LSB | 0.137 LSB (typ) | - | met |
+| inl | largest \|INL\|, endpoint fit, 10 samples a corner | <= 1 LSB | 0.2639 LSB (slow sample 9) | 0.0565 .. 0.2639 | met |
 | typ_inl | largest \|INL\|, nominal (project row) | <= 1 LSB | 0.1161 LSB (typ) | - | met |
-| dnl_mid_sigma | sigma of DNL at 127 -> 128, 10 typical samples (project row, DR5) | <= 0.2 LSB | 0.14964 LSB (typ, sigma of 10 samples) | - | met |
+| dnl_mid_sigma | sigma of DNL at 127 -> 128, 10 typical samples (project row, DR5) | <= 0.2 LSB | 0.14965 LSB (typ, sigma of 10 samples) | - | met |
 | ladder_split | largest 2^k x split error of stage k (project row) | <= 0.25 LSB | 0.16987 LSB (fast) | 0.12899 .. 0.16987 | met |
 | span | Vp - Vn, code 255 less code 0 | >= 0.9894 and <= 1.0506 V | 1.0191 V (fast) | 1.0191 .. 1.0194 | met |
-| settle | 127 -> 128 within 2 mV, real edges | <= 500 ns | 3.55 ns (fast) | 2.77 .. 3.55 | met |
-| glitch | 127 -> 128 glitch impulse (stretch) | <= 10 pV*s | 7.41 pV*s (fast) | 5.122 .. 7.41 | met |
-| psrr_avdd | Vp - Vn p-p, 100 mV p-p 1 MHz on AVDD, code 255 | <= 2 mV | 0.087066 mV (slow) | 0.063211 .. 0.087066 | met |
-| psrr_dvdd | Vp - Vn p-p, 100 mV p-p 10 MHz on DVDD | <= 2 mV | 4.9003e-05 mV (slow) | 3.7881e-05 .. 4.9003e-05 | met |
-| psrr_dvss | Vp - Vn p-p, 100 mV p-p 10 MHz on DVSS against AVSS (project row, R5) | <= 2 mV | 4.5815e-05 mV (slow) | 3.2385e-05 .. 4.5815e-05 | met |
-| stability | smallest phase margin, every loop | >= 60 deg | 70.855 deg (typ) | 70.855 .. 71.699 | met |
-| startup | 5 us AVDD ramp until IREF, IBIAS, ITH within 1 % | <= 20 us | 15.8 us (slow) | 15.303 .. 15.8 | met |
-| iavdd | AVDD current, averaged, code moving | <= 1.2 mA | 0.45914 mA (typ) | - | met |
+| settle | 127 -> 128 within 2 mV, real edges | <= 500 ns | 3.98 ns (slow) | 2.5 .. 3.98 | met |
+| glitch | 127 -> 128 glitch impulse (stretch) | <= 10 pV*s | 20.053 pV*s (slow) | 10.664 .. 20.053 | missed (stretch; signoff/pending glitch_on_schematic_driver) |
+| psrr_avdd | Vp - Vn p-p, 100 mV p-p 1 MHz on AVDD, code 255 | <= 2 mV | 0.087055 mV (slow) | 0.063187 .. 0.087055 | met |
+| psrr_dvdd | Vp - Vn p-p, 100 mV p-p 10 MHz on DVDD | <= 2 mV | 4.9013e-05 mV (slow) | 3.7893e-05 .. 4.9013e-05 | met |
+| psrr_dvss | Vp - Vn p-p, 100 mV p-p 10 MHz on DVSS against AVSS (project row, R5) | <= 2 mV | 4.5816e-05 mV (slow) | 3.2384e-05 .. 4.5816e-05 | met |
+| stability | smallest phase margin, every loop | >= 60 deg | 70.866 deg (typ) | 70.866 .. 71.709 | met |
+| startup | 5 us AVDD ramp until IREF, IBIAS, ITH within 1 % | <= 20 us | 15.78 us (slow) | 15.287 .. 15.78 | met |
+| iavdd | AVDD current, averaged, code moving | <= 1.2 mA | 0.46276 mA (typ) | - | met |
 | pd_iavdd | AVDD current, EN low (project row, DR15) | <= 1 uA | 0.023915 uA (fast) | 0.0036704 .. 0.023915 | met |
-| pd_idvdd | the macro's DVDD current, EN low (project row, DR18) | <= 0.1 uA | 0.0030932 uA (fast) | 0.0001151 .. 0.0030932 | met |
-| wake | EN's rise to Vp - Vn at code 255 within 0.5 LSB (project row, DR17) | <= 20 us | 10.64 us (slow) | 9.566 .. 10.64 | met |
-| st_threshold_high | self-test high trip | >= 1 and <= 2 LSB | 1.547 LSB (typ) | 1.534 .. 1.547 | met |
-| st_threshold_low | self-test low trip (magnitude) | >= 1 and <= 2 LSB | 1.5512 LSB (slow) | 1.5269 .. 1.5512 | met |
-| st_threshold_high_mismatch | high trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.6695 LSB (typ sample 4) | 1.5322 .. 1.6695 | met |
+| pd_idvdd | the macro's DVDD current, EN low (project row, DR18) | <= 0.1 uA | 0.0031273 uA (fast) | 0.0001151 .. 0.0031273 | met |
+| wake | EN's rise to Vp - Vn at code 255 within 0.5 LSB (project row, DR17) | <= 20 us | 10.645 us (slow) | 9.566 .. 10.645 | met |
+| st_threshold_high | self-test high trip | >= 1 and <= 2 LSB | 1.5471 LSB (typ) | 1.534 .. 1.5471 | met |
+| st_threshold_low | self-test low trip (magnitude) | >= 1 and <= 2 LSB | 1.5511 LSB (slow) | 1.5268 .. 1.5511 | met |
+| st_threshold_high_mismatch | high trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.6701 LSB (typ sample 4) | 1.5319 .. 1.6701 | met |
 | st_threshold_low_mismatch | low trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.5806 LSB (typ sample 3) | 1.4254 .. 1.5806 | met |
 | st_clean | flags on an unfaulted part | <= 0 flags | 0 flags (typ) | - | met |
 | st_fault | the faulted bit's flag, fault cases 1..3 | >= 1 flag | 1 flag (typ fault_case=1) | - | met |
@@ -133,20 +102,33 @@ minutes and 192 CPU-minutes, within the budget: this machine's speed varies betw
 | st_fault_wake | fault case 2 flagged after a wake-up (project row, DR19) | >= 1 flag | 1 flag (typ fault_case=2 wake=1) | - | met |
 | st_cycles_wake | its cycles | <= 256 cycles | 237 cycles (typ fault_case=2 wake=1) | - | met |
 | model_dnl | \|model's largest \|DNL\| - transistors'\|, nominal | <= 0.2 LSB | 0.0052 LSB (fast) | 0.0005 .. 0.0052 | met |
-| model_dnl_mismatch | the same, 3 typical samples (project row, DR9) | <= 0.2 LSB | 0.001 LSB (typ sample 1) | 0.0005 .. 0.001 | met |
-| model_dnl_worst | the model's largest \|DNL\| (project row) | <= 0.9 LSB | 0.1372 LSB (typ) | - | met |
+| model_dnl_mismatch | the same, 3 typical samples (project row, DR9) | <= 0.2 LSB | 0.0007 LSB (typ sample 2) | 0.0006 .. 0.0007 | met |
+| model_dnl_worst | the model's largest \|DNL\| (project row) | <= 0.9 LSB | 0.1375 LSB (typ) | - | met |
 | inl_yield | 200 model seeds within 1 LSB of INL (stretch) | >= 95 % | 100 % (typ) | - | met |
 | selftest_model | failed runs of the sequence on the model (project row) | <= 0 runs | 0 runs (typ) | - | met |
-| seq_bench | failed checks, sequencer's RTL bench | <= 0 failures | 0 failures (typ) | - | met |
-| seq_reset | outputs X or Z after reset | <= 0 outputs | 0 outputs (typ) | - | met |
-| seq_setup | worst setup slack at 100 ns (slow, fast) | >= 0 ns | 9.6748 ns (typ) | - | met |
-| seq_hold | worst hold slack (slow, fast) | >= 0 ns | 0.1048 ns (typ) | - | met |
-| seq_drc | KLayout DRC markers on the sequencer | <= 0 violations | 0 violations (typ) | - | met |
+| seq_bench | failed checks, sequencer's RTL bench | <= 0 failures | 0 failures | - | met |
+| seq_reset | outputs X or Z after reset | <= 0 outputs | 0 outputs | - | met |
+| seq_setup | worst setup slack at 100 ns (the flow's slow and fast) | >= 0 ns | 9.6748 ns | - | met |
+| seq_hold | worst hold slack (the flow's slow and fast) | >= 0 ns | 0.1048 ns | - | met |
+| seq_drc | KLayout DRC markers on the sequencer | <= 0 violations | 0 violations | - | met |
 
-The drawn ladder_core (signoff/ladder_core.toml, same run): DRC and LVS clean; 360.0 um x
-231.9 um = 83,505 um2, 4.4 % over the architecture's 0.08 mm2 (open, signoff/pending). Power-down
-and the other figures of the run: docs/datasheet.md; the design review's findings with the run
-that answers each: doc/design_review.rst.
+The drawn leaves, each in its own configuration (signoff/NAME.toml: DRC, LVS, extraction and its
+row on the block alone at typ, slow and fast), same run:
+
+| Leaf | Box (um2) | Matching | Its row on the block alone, worst | Verdict |
+|---|---|---|---|---|
+| ladder_core | 83,505 | 66 units point-symmetric, strings interleaved; dummies; guard ring | ladder_split 0.179 LSB (<= 0.25) | SIGNOFF OPEN (area goal, 80,000 um2) |
+| vi_conv | 30,398 | mirror units in one common-centroid row with dummies; input pair ABBA; Rset's 25 units in a row with dummies | phase margin 69.0 deg (>= 60); IREF 0.0013 % off its target (within 1 %) | SIGNOFF PASS |
+| cas_bias | 50,297 | replica and regulator pairs ABBA; VSWH's MIMs over its MOS capacitor | VCAS margin 569 mV (>= 150); VSWH droop 4.9 mV (<= 10) | SIGNOFF PASS |
+| sw_drv | 2,095 (x 9) | latch N's and latch P's chains as two halves, routed alike | crossing 0.998 VSWH (>= 0.75); delay 3.48 ns (<= 5) | SIGNOFF PASS |
+| st_comp | 66,241 | mirror 8 + 8 units ABBA/BAAB; preamp pair cross-quad; rhigh between dummies; latch mirrored | every trip within 1.5 +- 0.35 LSB (worst 1.533) | SIGNOFF PASS |
+| out_load | 1,552 | the two loads' units ABABAB with a dummy at each end | each load 2178 Ohm (2 kOhm +- 20 %); match with mismatch, mean - 3 sigma -0.62 % against 0.5 % | SIGNOFF OPEN (the match with mismatch) |
+| en_ctl | 511 | none | levels 0.16 uV from the rails (<= 0.1 V); delay 11.3 ns (<= 100) | SIGNOFF PASS |
+
+The leaves' boxes sum to 251,359 um2 before the top level's routes, over the architecture's
+0.2 mm2 for the whole macro (signoff/pending macro_area). Power-down and the other figures of
+the run: docs/datasheet.md; the design review's findings with the run that answers each:
+doc/design_review.rst.
 
 ## Set-up and use
 

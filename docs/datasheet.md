@@ -1,8 +1,9 @@
 # blom-ladder datasheet
 
 8-bit current-steering DAC hard macro for IHP SG13G2, with an on-chip self-test.
-Status: not signed off (see "Sign-off status" below); its figures are the CI run of commit f6650db,
-before the leaves were drawn.
+Status: not signed off (see "Sign-off status" below); its figures are the CI run of commit 3ed9b66
+(2026-12-24), every leaf drawn, the macro's rows on ladder_core's extraction and the other leaves'
+schematics.
 
 ## What it is
 
@@ -40,7 +41,7 @@ Block diagram, blocks and ports: README.md, docs/interfaces.md.
    +0.51 V. Hold TA7..TA0, TB7..TB0, TT, THS and STB low in normal use.
 5. Outputs: OUTP and OUTN, each through its on-chip 2 kOhm load from AVDD (output common mode
    about AVDD - 0.26 V); the benches load each with 1 pF. Settling of the midscale step: within
-   0.5 LSB in 3.54 ns at worst (row settle, fast; Results below).
+   0.5 LSB in 3.98 ns at worst (row settle, slow; Results below).
 6. Self-test: connect st_seq's TA[7:0], TB[7:0], TT, THS, STB to the macro's pins and its CMP
    input to the macro's CMP; run st_seq on a 10 MHz clock, release RSTN, raise START (an
    asynchronous input, synchronised inside); DONE rises 237 clock edges after the edge that
@@ -80,8 +81,8 @@ TA[7:0], TB[7:0], TT, THS, STB, FLAG[7:0], DONE out, every output from a flip-fl
 | DVDD | 1.08 | 1.2 | 1.32 | V | corners slow / typ / fast |
 | temperature | -40 | 27 | 105 | C | corners slow / typ / fast |
 | VREF | | 0.6 | | V | |
-| AVDD current | | 0.45914 | 1.2 | mA | row iavdd, typ, code moving (CI run of commit f6650db) |
-| AVDD current, EN low | | 4.12 nA | 1 uA | | row pd_iavdd (CI run of commit f6650db) |
+| AVDD current | | 0.46276 | 1.2 | mA | row iavdd, typ, code moving (CI run of commit 3ed9b66) |
+| AVDD current, EN low | | 4.12 nA | 1 uA | | row pd_iavdd (CI run of commit 3ed9b66) |
 | DVDD current | | 0 (static) | | | the input buffers' edges only |
 | sequencer clock | | 10 | | MHz | st_seq, timed at 100 ns |
 
@@ -109,9 +110,9 @@ then the ladder's gate line (about 300 pF) charged by the 32 uA reference (desig
 
 | quantity | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| AVDD current, EN low | 4.12 nA | 3.67 nA | 23.9 nA | 1 uA | supply bench, CI run of commit f6650db |
-| the macro's DVDD current, EN low | 0.132 nA | 0.115 nA | 3.09 nA | 0.1 uA | supply bench, CI run of commit f6650db |
-| wake-up, EN's rise to code 255 within 0.5 LSB | 9.57 us | 10.6 us | 10.3 us | 20 us | wake bench, CI run of commit f6650db |
+| AVDD current, EN low | 4.12 nA | 3.67 nA | 23.9 nA | 1 uA | supply bench, CI run of commit 3ed9b66 |
+| the macro's DVDD current, EN low | 0.132 nA | 0.115 nA | 3.13 nA | 0.1 uA | supply bench, CI run of commit 3ed9b66 |
+| wake-up, EN's rise to code 255 within 0.5 LSB | 9.57 us | 10.6 us | 10.3 us | 20 us | wake bench, CI run of commit 3ed9b66 |
 | Vp - Vn in power-down | 0 | 0 | 0 | - | wake bench |
 
 No boost of the gate line was needed: the reference charges it within the budget at every corner.
@@ -119,9 +120,9 @@ No boost of the gate line was needed: the reference charges it within the budget
 ## Results
 
 Every row of the specification and of the project, from one run: `.ci/run` on a clean clone of
-commit f6650db (2026-12-23), which runs `make test` (`signoff run signoff/blom_ladder.toml`, with
-the measurement scripts' tests and `signoff run signoff/ladder_core.toml` beside it) and `make
-dnl` on a pristine copy of the checkout.
+commit 3ed9b66 (2026-12-24), which runs `make test` (`signoff run signoff/blom_ladder.toml`, with
+the measurement scripts' tests and each leaf's `signoff run signoff/NAME.toml` beside it) and
+`make dnl` on a pristine copy of the checkout.
 Corners: typ (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C), fast (ff,
 3.6 V, 1.32 V, 105 C). "Worst" is the figure nearest its limit over the corners and samples that
 the row runs; the macro's rows simulate the drawn ladder_core's extraction with the other blocks
@@ -129,27 +130,27 @@ as schematics. The run's own table is build/signoff/blom_ladder/spec/table.md.
 
 | Row | Quantity | Limit | Worst (where) | Range over the run | Status |
 |---|---|---|---|---|---|
-| dnl | largest \|DNL\|, 10 mismatch samples a corner | <= 0.9 LSB | 0.4522 LSB (fast sample 9) | 0.0638 .. 0.4522 | met |
-| dnl_typ | largest \|DNL\|, nominal devices | <= 0.9 LSB | 0.1371 LSB (typ) | - | met |
-| inl | largest \|INL\|, endpoint fit, 10 samples a corner | <= 1 LSB | 0.2639 LSB (slow sample 9) | 0.0572 .. 0.2639 | met |
+| dnl | largest \|DNL\|, 10 mismatch samples a corner | <= 0.9 LSB | 0.4521 LSB (fast sample 9) | 0.0638 .. 0.4521 | met |
+| dnl_typ | largest \|DNL\|, nominal devices | <= 0.9 LSB | 0.137 LSB (typ) | - | met |
+| inl | largest \|INL\|, endpoint fit, 10 samples a corner | <= 1 LSB | 0.2639 LSB (slow sample 9) | 0.0565 .. 0.2639 | met |
 | typ_inl | largest \|INL\|, nominal (project row) | <= 1 LSB | 0.1161 LSB (typ) | - | met |
-| dnl_mid_sigma | sigma of DNL at 127 -> 128, 10 typical samples (project row, DR5) | <= 0.2 LSB | 0.14964 LSB (typ, sigma of 10 samples) | - | met |
+| dnl_mid_sigma | sigma of DNL at 127 -> 128, 10 typical samples (project row, DR5) | <= 0.2 LSB | 0.14965 LSB (typ, sigma of 10 samples) | - | met |
 | ladder_split | largest 2^k x split error of stage k (project row) | <= 0.25 LSB | 0.16987 LSB (fast) | 0.12899 .. 0.16987 | met |
 | span | Vp - Vn, code 255 less code 0 | >= 0.9894 and <= 1.0506 V | 1.0191 V (fast) | 1.0191 .. 1.0194 | met |
-| settle | 127 -> 128 within 2 mV, real edges | <= 500 ns | 3.55 ns (fast) | 2.77 .. 3.55 | met |
-| glitch | 127 -> 128 glitch impulse (stretch) | <= 10 pV*s | 7.41 pV*s (fast) | 5.122 .. 7.41 | met |
-| psrr_avdd | Vp - Vn p-p, 100 mV p-p 1 MHz on AVDD, code 255 | <= 2 mV | 0.087066 mV (slow) | 0.063211 .. 0.087066 | met |
-| psrr_dvdd | Vp - Vn p-p, 100 mV p-p 10 MHz on DVDD | <= 2 mV | 4.9003e-05 mV (slow) | 3.7881e-05 .. 4.9003e-05 | met |
-| psrr_dvss | Vp - Vn p-p, 100 mV p-p 10 MHz on DVSS against AVSS (project row, R5) | <= 2 mV | 4.5815e-05 mV (slow) | 3.2385e-05 .. 4.5815e-05 | met |
-| stability | smallest phase margin, every loop | >= 60 deg | 70.855 deg (typ) | 70.855 .. 71.699 | met |
-| startup | 5 us AVDD ramp until IREF, IBIAS, ITH within 1 % | <= 20 us | 15.8 us (slow) | 15.303 .. 15.8 | met |
-| iavdd | AVDD current, averaged, code moving | <= 1.2 mA | 0.45914 mA (typ) | - | met |
+| settle | 127 -> 128 within 2 mV, real edges | <= 500 ns | 3.98 ns (slow) | 2.5 .. 3.98 | met |
+| glitch | 127 -> 128 glitch impulse (stretch) | <= 10 pV*s | 20.053 pV*s (slow) | 10.664 .. 20.053 | missed (stretch; signoff/pending glitch_on_schematic_driver) |
+| psrr_avdd | Vp - Vn p-p, 100 mV p-p 1 MHz on AVDD, code 255 | <= 2 mV | 0.087055 mV (slow) | 0.063187 .. 0.087055 | met |
+| psrr_dvdd | Vp - Vn p-p, 100 mV p-p 10 MHz on DVDD | <= 2 mV | 4.9013e-05 mV (slow) | 3.7893e-05 .. 4.9013e-05 | met |
+| psrr_dvss | Vp - Vn p-p, 100 mV p-p 10 MHz on DVSS against AVSS (project row, R5) | <= 2 mV | 4.5816e-05 mV (slow) | 3.2384e-05 .. 4.5816e-05 | met |
+| stability | smallest phase margin, every loop | >= 60 deg | 70.866 deg (typ) | 70.866 .. 71.709 | met |
+| startup | 5 us AVDD ramp until IREF, IBIAS, ITH within 1 % | <= 20 us | 15.78 us (slow) | 15.287 .. 15.78 | met |
+| iavdd | AVDD current, averaged, code moving | <= 1.2 mA | 0.46276 mA (typ) | - | met |
 | pd_iavdd | AVDD current, EN low (project row, DR15) | <= 1 uA | 0.023915 uA (fast) | 0.0036704 .. 0.023915 | met |
-| pd_idvdd | the macro's DVDD current, EN low (project row, DR18) | <= 0.1 uA | 0.0030932 uA (fast) | 0.0001151 .. 0.0030932 | met |
-| wake | EN's rise to Vp - Vn at code 255 within 0.5 LSB (project row, DR17) | <= 20 us | 10.64 us (slow) | 9.566 .. 10.64 | met |
-| st_threshold_high | self-test high trip | >= 1 and <= 2 LSB | 1.547 LSB (typ) | 1.534 .. 1.547 | met |
-| st_threshold_low | self-test low trip (magnitude) | >= 1 and <= 2 LSB | 1.5512 LSB (slow) | 1.5269 .. 1.5512 | met |
-| st_threshold_high_mismatch | high trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.6695 LSB (typ sample 4) | 1.5322 .. 1.6695 | met |
+| pd_idvdd | the macro's DVDD current, EN low (project row, DR18) | <= 0.1 uA | 0.0031273 uA (fast) | 0.0001151 .. 0.0031273 | met |
+| wake | EN's rise to Vp - Vn at code 255 within 0.5 LSB (project row, DR17) | <= 20 us | 10.645 us (slow) | 9.566 .. 10.645 | met |
+| st_threshold_high | self-test high trip | >= 1 and <= 2 LSB | 1.5471 LSB (typ) | 1.534 .. 1.5471 | met |
+| st_threshold_low | self-test low trip (magnitude) | >= 1 and <= 2 LSB | 1.5511 LSB (slow) | 1.5268 .. 1.5511 | met |
+| st_threshold_high_mismatch | high trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.6701 LSB (typ sample 4) | 1.5319 .. 1.6701 | met |
 | st_threshold_low_mismatch | low trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.5806 LSB (typ sample 3) | 1.4254 .. 1.5806 | met |
 | st_clean | flags on an unfaulted part | <= 0 flags | 0 flags (typ) | - | met |
 | st_fault | the faulted bit's flag, fault cases 1..3 | >= 1 flag | 1 flag (typ fault_case=1) | - | met |
@@ -157,19 +158,21 @@ as schematics. The run's own table is build/signoff/blom_ladder/spec/table.md.
 | st_fault_wake | fault case 2 flagged after a wake-up (project row, DR19) | >= 1 flag | 1 flag (typ fault_case=2 wake=1) | - | met |
 | st_cycles_wake | its cycles | <= 256 cycles | 237 cycles (typ fault_case=2 wake=1) | - | met |
 | model_dnl | \|model's largest \|DNL\| - transistors'\|, nominal | <= 0.2 LSB | 0.0052 LSB (fast) | 0.0005 .. 0.0052 | met |
-| model_dnl_mismatch | the same, 3 typical samples (project row, DR9) | <= 0.2 LSB | 0.001 LSB (typ sample 1) | 0.0005 .. 0.001 | met |
-| model_dnl_worst | the model's largest \|DNL\| (project row) | <= 0.9 LSB | 0.1372 LSB (typ) | - | met |
+| model_dnl_mismatch | the same, 3 typical samples (project row, DR9) | <= 0.2 LSB | 0.0007 LSB (typ sample 2) | 0.0006 .. 0.0007 | met |
+| model_dnl_worst | the model's largest \|DNL\| (project row) | <= 0.9 LSB | 0.1375 LSB (typ) | - | met |
 | inl_yield | 200 model seeds within 1 LSB of INL (stretch) | >= 95 % | 100 % (typ) | - | met |
 | selftest_model | failed runs of the sequence on the model (project row) | <= 0 runs | 0 runs (typ) | - | met |
-| seq_bench | failed checks, sequencer's RTL bench | <= 0 failures | 0 failures (typ) | - | met |
-| seq_reset | outputs X or Z after reset | <= 0 outputs | 0 outputs (typ) | - | met |
-| seq_setup | worst setup slack at 100 ns (slow, fast) | >= 0 ns | 9.6748 ns (typ) | - | met |
-| seq_hold | worst hold slack (slow, fast) | >= 0 ns | 0.1048 ns (typ) | - | met |
-| seq_drc | KLayout DRC markers on the sequencer | <= 0 violations | 0 violations (typ) | - | met |
-| ladder_core split (block row) | the split on the drawn ladder_core alone | <= 0.25 LSB | 0.17904 LSB (fast) | 0.13584 .. 0.17904 | met |
+| seq_bench | failed checks, sequencer's RTL bench | <= 0 failures | 0 failures | - | met |
+| seq_reset | outputs X or Z after reset | <= 0 outputs | 0 outputs | - | met |
+| seq_setup | worst setup slack at 100 ns (the flow's slow and fast) | >= 0 ns | 9.6748 ns | - | met |
+| seq_hold | worst hold slack (the flow's slow and fast) | >= 0 ns | 0.1048 ns | - | met |
+| seq_drc | KLayout DRC markers on the sequencer | <= 0 violations | 0 violations | - | met |
+| ladder_core split (block row) | the split on the drawn ladder_core alone | <= 0.25 LSB | 0.17904 LSB | - | met |
 | ladder_core area (goal) | signoff's box of the drawn ladder_core | <= 80,000 um2 | 83,505 um2 | - | not met (signoff/pending) |
 
-The yield run's spread (200 seeds of the model at typ, seeds 1..200; the legs' deviations
+The other drawn leaves' block rows: README.md, Results.
+
+The yield run's spread (same run; 200 seeds of the model at typ, seeds 1..200; the legs' deviations
 drawn from the covariance of 40 copies of the drawn ladder_core): largest \|INL\| mean 0.130,
 sigma 0.042, worst 0.287 LSB; largest \|DNL\| mean 0.176, sigma 0.079, worst 0.541 LSB; 100 %
 of seeds within 1 LSB of INL and 100 % of DNL (`make yield` prints the same table).
@@ -229,24 +232,24 @@ measures them on the transistors at a corner and writes them as a model card
 (model_params.spice in its run folder).
 
 The model's parameters as the model bench measured them on the transistors (nominal devices,
-the CI run of commit 66bb08d; each corner's card is model_params.spice in its run folder):
+the CI run of commit 3ed9b66; each corner's card is model_params.spice in its run folder):
 
 | parameter | typ | slow | fast | unit |
 |---|---|---|---|---|
-| w7 | 127.875 | 117.404 | 139.826 | uA |
-| w6 | 64.040 | 58.819 | 70.015 | uA |
-| w5 | 32.028 | 29.414 | 35.027 | uA |
-| w4 | 15.998 | 14.682 | 17.509 | uA |
-| w3 | 7.984 | 7.317 | 8.748 | uA |
-| w2 | 3.983 | 3.644 | 4.370 | uA |
-| w1 | 1.988 | 1.814 | 2.184 | uA |
+| w7 | 127.917 | 117.442 | 139.868 | uA |
+| w6 | 64.061 | 58.838 | 70.036 | uA |
+| w5 | 32.039 | 29.423 | 35.038 | uA |
+| w4 | 16.003 | 14.687 | 17.514 | uA |
+| w3 | 7.986 | 7.320 | 8.750 | uA |
+| w2 | 3.984 | 3.645 | 4.372 | uA |
+| w1 | 1.988 | 1.815 | 2.185 | uA |
 | w0 | 0.992 | 0.903 | 1.092 | uA |
 | wt | 0.992 | 0.903 | 1.092 | uA |
 | rloadp, rloadn | 1999.6 | 2178.1 | 1828.0 | Ohm |
-| rout (all legs on one side) | 1642 | 1779 | 243 | MOhm |
+| rout (all legs on one side) | 1642 | 1783 | 243 | MOhm |
 | ksup | 0.0082 | 0.0099 | 0.0105 | %/V |
 | LSB of Vp - Vn | 3.997 | 3.997 | 3.997 | mV |
-| largest \|DNL\|, transistors / model | 0.137 / 0.137 | 0.150 / 0.148 | 0.189 / 0.194 | LSB |
+| largest \|DNL\|, transistors / model | 0.137 / 0.138 | 0.149 / 0.148 | 0.189 / 0.194 | LSB |
 | largest \|INL\|, transistors / model | 0.116 / 0.116 | 0.153 / 0.152 | 0.101 / 0.103 | LSB |
 
 The bench measures at one corner and one mismatch draw in the whole netlist (design review
@@ -261,18 +264,16 @@ way.
 ## Sign-off status
 
 Sign-off is the `signoff` command (its last line is the verdict; only SIGNOFF PASS is signed
-off). In the CI run of commit f6650db: signoff/blom_ladder.toml, SIGNOFF PASS (every row, the
-locked limits and three planted faults passed); signoff/ladder_core.toml, SIGNOFF OPEN (drc,
-lvs, pex, its split row and a planted layout fault passed; its area goal, 83,505 um2 against
-80,000 um2, is open). The macro is not signed off as a whole. Open items, as signoff/pending
-lists them: ladder_core's area (4.4 % over after three layouts); the comparator's offset against
-the design review's budget (DR8; the trip rows with mismatch, which judge the whole trip, hold);
-st_threshold at the crossing ff 3.6 V -40 C stopping in the simulator; the loop breaks as leaf
-pins (DR16), which come with drawing vi_conv and cas_bias; and st_threshold's strobes at bits
-3..1. CI's run budget, about 30 minutes and 200 CPU-minutes on 8 cores, stays open: that run took
-31.3 minutes and 218 CPU-minutes, a second run of the same circuits and benches (commit 8281542),
-with the same figures, 27.7 and 192.
-
-Since that run every leaf is drawn, each in its own configuration (README.md, Results); the
-macro's later whole runs did not pass: their dnl runs stopped with 'timestep too small' at the
-drivers' edges (docs/failures.md F58), and this datasheet's figures are still that run's.
+off). In the CI run of commit 3ed9b66: signoff/blom_ladder.toml, SIGNOFF PASS (every row, the
+locked limits and three planted faults passed; the glitch row, a stretch row, missed); vi_conv,
+cas_bias, sw_drv, st_comp and en_ctl, SIGNOFF PASS; ladder_core, SIGNOFF OPEN (its area goal,
+83,505 um2 against 80,000 um2) and out_load, SIGNOFF OPEN (the loads' match with mismatch). The
+macro is not signed off as a whole, and not yet assembled. Open items, as signoff/pending lists
+them: ladder_core's area and the whole macro's; out_load's match with mismatch; the macro's rows
+on every leaf's extraction (the simulator stops at the drivers' edges, docs/failures.md F58 and
+F61); the glitch row on the schematic driver; the comparator's offset against the design
+review's budget (DR8; the trip rows with mismatch, which judge the whole trip, hold);
+st_threshold at the crossing ff 3.6 V -40 C stopping in the simulator; st_threshold's strobes at
+bits 3..1; two finds in the architecture's out_load entries; the kit's Magic rules counting gate
+area as substrate capacitance (tool:). CI's run budget, about 30 minutes and 200 CPU-minutes on 8
+cores, stays open: that run took 43.6 minutes and 302 CPU-minutes of user and system time.

@@ -504,6 +504,20 @@ of e18ca73, 194 in d527900's, 201 in 756b739's, 216 in f6650db's. A fifth CI run
 printed the same figures in 27.7 minutes and 192 CPU-minutes: within the budget, but one of the
 two runs of these decks was not, so the budget stays open until runs meet it with a margin.
 
+
+Later, with every leaf drawn and each leaf's configuration in `make test`: the CI run of commit
+eb07a0c took 46.3 minutes and 320 CPU-minutes of user time. st_comp's drc there logged 925 s, but
+KLayout's own log shows 6 s of work: signoff runs a configuration's checks on its cores (-j 1 for
+the leaves), so the drc waited for st_comp_blk's first run (15 min). That bench's second-slot
+searches, headroom, current and 40 us settling runs, which no row of st_comp's configuration
+judges, took three quarters of its time; kept: st_comp's configuration sets st_comp_trips_only,
+and the bench then runs the four static trip searches alone (2.7 min at typ, `signoff sim
+signoff/st_comp.toml st_comp_blk --corner typ`). The CI run of commit 3ed9b66 then took 43.6
+minutes and 302 CPU-minutes; the dnl bench's 31 runs, each about 30 % longer since F59's
+breakpoints, take half of it. Tried on the dnl bench at typ (scratch copies): abstol 1e-10 (3 %
+fewer iterations), vntol 5 uV (values moved 0.006 LSB), method trap (values moved 0.49 LSB), and
+the breakpoint sources' late corners (99.0 and 99.5 ns) moved onto the edge (9 % fewer time points,
+4 % fewer iterations); none kept.
 F51. sw_drv drawn once with the MSB leg's output stage (its W parameter gone): the glitch row on
 the schematic went from 9.2 pV*s at typ to 11.6 at fast and 10.9 at slow (`signoff sim
 signoff/blom_ladder.toml glitch --corner C`), the light legs' gates now moving well before the
@@ -666,3 +680,14 @@ without such breakpoints. Not adopted: the self-test's and the other whole-macro
 would need the same treatment, and at 60 % more time a run CI's budget (signoff/pending
 ci_run_budget) is further out of reach. The macro's rows stay on ladder_core's extraction and the
 other leaves' schematics (signoff/pending leaves_extracted_in_macro).
+
+F62. VSWH's droop at the 127 to 128 step in the whole macro (step bench's vswh_droop_mv, no row
+judges it) is 10.227, 10.625 and 10.951 mV at slow, typ and fast in the CI run of commit 3ed9b66,
+back within 1 mV in 34..40 ns: over the architecture's budget for cas_bias (at most 10 mV,
+recovered within 100 ns; DR14), where the first-cut drivers gave 8.4..8.75 mV (F5) and the
+drivers with an output stage sized a leg each 6.86..6.93 mV, after which the reservoir went from
+177 to 129 pF (F6). Read from the run's step logs while writing this
+datasheet; not investigated further. Likely cause, not measured: sw_drv is one cell now, so all
+nine legs' output stages and input buffers are the MSB leg's size, and each stage that switches
+draws its crossing current and its own gate charge from VSWH. cas_bias's own row (its block bench,
+a 0.65 pC step) gives 4.9 mV on its extraction. Open: signoff/pending vswh_droop_in_macro.
