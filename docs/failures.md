@@ -690,4 +690,10 @@ drivers with an output stage sized a leg each 6.86..6.93 mV, after which the res
 datasheet; not investigated further. Likely cause, not measured: sw_drv is one cell now, so all
 nine legs' output stages and input buffers are the MSB leg's size, and each stage that switches
 draws its crossing current and its own gate charge from VSWH. cas_bias's own row (its block bench,
-a 0.65 pC step) gives 4.9 mV on its extraction. Open: signoff/pending vswh_droop_in_macro.
+a 0.65 pC step) gives 4.9 mV on its extraction. Scratch runs (`signoff sim
+signoff/blom_ladder.toml step --corner fast` on copies of the tree with cas_bias's netlist
+edited, no layout drawn): MOS capacitor MCR 26 devices instead of 22, 9.823 mV (recovered in
+43.5 ns); 30 devices, 8.887 mV (46.2 ns); the MIM CR doubled (8 units of 74 um), 8.139 mV
+(45.3 ns); unchanged, 10.951 mV (40.2 ns). So about 20 pF more reservoir (eight more MCR devices,
+four more rows of the capacitor array, about 13,000 um2 more of cas_bias) meets the budget with
+about 10 % margin at fast; not drawn yet. Open: signoff/pending vswh_droop_in_macro.
