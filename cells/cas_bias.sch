@@ -10,7 +10,7 @@ T {replica's VGS (~1.0 V typ), above the ladder's Vdsat by ~0.4 V, tracking the 
 T {VSWH: a low-impedance supply for the nine drivers' output stages (architecture, cas_bias; DR14).
 Reference VRS = the replica stack (MB2, MR2, the VCAS stack's copy) plus 8 uA x 50 kOhm rppd (0.4 V, fixed: I ~ VREF/Rset).
 Error amplifier MI1/MI2 with the mirror ML1/ML2 and RA drives the PMOS pass device MPS; MBL bleeds 24 uA so MPS
-always has gm. The reservoir (MCR + CR, ~129 pF) supplies the fast charge of a code step (at 127 -> 128, about 0.66 pC
+always has gm. The reservoir (MCR + CR, ~164 pF) supplies the fast charge of a code step (at 127 -> 128, about 0.66 pC
 through the drivers within ~2 ns: the switch gates and their lines); the loop (crossover ~5 MHz) restores VSWH. Dominant pole: VSWH.
 VSWH (the pass device's drain) and FB (the error amplifier's feedback gate) are two pins, joined at the top level
 through the 0 V source that the stability bench opens: the loop's break point (design review, DR16).} -400 -490 0 0 0.2 0.2 {}
@@ -188,18 +188,19 @@ the loop's break point
 N 2220 -60 2360 -60 {}
 N 2360 -60 2360 30 {}
 N 2360 30 2380 30 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 30 0 0 {name=MCR l=5u w=200u ng=20 m=22 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 30 0 0 {name=MCR l=5u w=200u ng=20 m=30 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 0 0 1 {name=l46 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2420 30 0 1 {name=l47 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 2420 60 0 1 {name=l48 sig_type=std_logic lab=AVSS}
-T {MCR reservoir: hv NMOS gate capacitance, 22 units of
-200u x 5u (20 fingers of 10u x 5u), 22,000 um2, ~97 pF
+T {MCR reservoir: hv NMOS gate capacitance, 30 units of
+200u x 5u (20 fingers of 10u x 5u), 30,000 um2, ~132 pF
 at VSWH (4.4 fF/um2, inverted). L 5 um keeps the channel's
 RC (estimate ~0.1 ns) well below the ~1 ns of the step's charge.
 Sized with CR for the measured step charge: a 127 -> 128 step
 draws about 0.66 pC through the drivers (switch gates and
-their lines; the drivers' latches sit on AVDD): droop about
-7 mV at typ, slow and fast (limit 10 mV), recovered in < 45 ns} 2360 100 0 0 0.15 0.15 {}
+their lines; the drivers' latches sit on AVDD); with the one-size
+driver (MSB stage on all nine legs) 22 units drooped 10.2..11 mV,
+30 units 8.9 mV at fast (limit 10 mV; docs/failures.md F62)} 2360 100 0 0 0.15 0.15 {}
 N 2360 -60 2500 -60 {}
 C {sg13g2_pr/cap_cmim.sym} 2500 -30 0 0 {name=CR model=cap_cmim w=74e-6 l=74e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 2500 0 0 1 {name=l49 sig_type=std_logic lab=AVSS}

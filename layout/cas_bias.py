@@ -4,7 +4,7 @@
 # Netlist: build/netlist/cas_bias.spice (cells/cas_bias.sch).
 #
 # Floorplan, bottom to top inside a substrate-tie ring (AVSS): the VSWH reservoir's MOS capacitor
-# MCR (22 devices of 200u/5u, 20 fingers each) in two columns of eleven, with the reservoir's four
+# MCR (30 devices of 200u/5u, 20 fingers each) in two columns of fifteen, with the reservoir's four
 # 74u MIMs (CR) over it in a 2 x 2 block and the VCAS and VRS MIMs (CC, CF) beside them; RA and RS
 # (bent rppd) at the right; the NMOS row with the replica and regulator pairs; a substrate tie;
 # the AVDD NWell with the PMOS row. Wiring, as in layout/ladder_core.py: every terminal on a
@@ -74,13 +74,14 @@ def stack(x, y, net, tm):
     blocks.append((y, x - 0.3, x + 0.3))
 
 
-# ---- The VSWH reservoir's MOS capacitor MCR: 22 devices of sg13_hv_nmos 200u/5u (20 fingers of
-# 10u), gate VSWH, drain, source and bulk AVSS, in two columns of eleven rows; a substrate tie strip
+# ---- The VSWH reservoir's MOS capacitor MCR: 30 devices of sg13_hv_nmos 200u/5u (20 fingers of
+# 10u), gate VSWH, drain, source and bulk AVSS, in two columns of fifteen rows; a substrate tie strip
 # (ptap1) under each row, so no point of a device is over 20 um from a tie.
 XM, YM = 3.0, 6.0
 ROW_P = 14.0                    # a device (10 um), its gate bar, a tie strip and the gaps
+ROWS = 15                       # 30 devices: VSWH's droop within 10 mV (docs/failures.md F62)
 COL_P = 112.0                   # a device's Activ (107.9 um) and its gate pad
-for r in range(11):
+for r in range(ROWS):
     y = YM + r * ROW_P
     for c in range(2):
         mos("nmosHV", XM + c * COL_P, y, 200, 5, 20, "VSWH", "AVSS", "AVSS")
@@ -121,7 +122,7 @@ x_res = XRES + 9.0 + 3 * 1.0 + 2 * 0.5 + 1.0
 # two halves of half the width in parallel placed A B B A (one centroid a pair); the regulator's
 # input pair MI1/MI2 (each two fingers of 20u in the schematic) as A B B A halves; the power-down
 # switches.
-YN = YM + 11 * ROW_P + 1.0
+YN = YM + ROWS * ROW_P + 1.0
 NMOS = [  # w, l, ng, gate, drain, source
     (4, 2, 1, "IBIAS", "IBIAS", "AVSS"),        # M0: IBIAS diode
     (4, 2, 1, "IBIAS", "PB", "AVSS"),           # M1

@@ -119,7 +119,7 @@ row on the block alone at typ, slow and fast), same run:
 |---|---|---|---|---|
 | ladder_core | 83,505 | 66 units point-symmetric, strings interleaved; dummies; guard ring | ladder_split 0.179 LSB (<= 0.25) | SIGNOFF OPEN (area goal, 80,000 um2) |
 | vi_conv | 30,398 | mirror units in one common-centroid row with dummies; input pair ABBA; Rset's 25 units in a row with dummies | phase margin 69.0 deg (>= 60); IREF 0.0013 % off its target (within 1 %) | SIGNOFF PASS |
-| cas_bias | 50,297 | replica and regulator pairs ABBA; VSWH's MIMs over its MOS capacitor | VCAS margin 569 mV (>= 150); VSWH droop 4.9 mV (<= 10) | SIGNOFF PASS |
+| cas_bias | 64,188 | replica and regulator pairs ABBA; VSWH's MIMs over its MOS capacitor | VCAS margin 569 mV (>= 150); VSWH droop 4.9 mV (<= 10) | SIGNOFF PASS |
 | sw_drv | 2,095 (x 9) | latch N's and latch P's chains as two halves, routed alike | crossing 0.998 VSWH (>= 0.75); delay 3.48 ns (<= 5) | SIGNOFF PASS |
 | st_comp | 66,241 | mirror 8 + 8 units ABBA/BAAB; preamp pair cross-quad; rhigh between dummies; latch mirrored | every trip within 1.5 +- 0.35 LSB (worst 1.533) | SIGNOFF PASS |
 | out_load | 1,552 | the two loads' units ABABAB with a dummy at each end | each load 2178 Ohm (2 kOhm +- 20 %); match with mismatch, mean - 3 sigma -0.62 % against 0.5 % | SIGNOFF OPEN (the match with mismatch) |

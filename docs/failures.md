@@ -696,4 +696,7 @@ edited, no layout drawn): MOS capacitor MCR 26 devices instead of 22, 9.823 mV (
 43.5 ns); 30 devices, 8.887 mV (46.2 ns); the MIM CR doubled (8 units of 74 um), 8.139 mV
 (45.3 ns); unchanged, 10.951 mV (40.2 ns). So about 20 pF more reservoir (eight more MCR devices,
 four more rows of the capacitor array, about 13,000 um2 more of cas_bias) meets the budget with
-about 10 % margin at fast; not drawn yet. Open: signoff/pending vswh_droop_in_macro.
+about 10 % margin at fast. Fix: MCR 30 devices (cells/cas_bias.sch), layout/cas_bias.py's capacitor
+array fifteen rows of two (cas_bias 64,188 um2 from 50,297); `signoff run signoff/cas_bias.toml`
+passes (its block droop 3.848 mV) and `signoff sim signoff/blom_ladder.toml step --corner fast`
+gives 8.887 mV, recovered in 46.2 ns.
