@@ -5,7 +5,7 @@ Each finding of the design review (the plan's review, DR1..DR19; the second revi
 the review of the built macro, R1..R7) with its failing case, severity, the fix or the reason
 for none, and the test or run that covers it. Severity: *high*, a locked row fails or a faulty
 part passes the self-test; *medium*, a budget or a figure is wrong but no row fails; *low*, a
-record or a convenience. "CI" names the run of ``.ci/run`` on a clean clone of commit 3ed9b66, whose figures the
+record or a convenience. "CI" names the run of ``.ci/run`` on a clean clone of commit 792fbee, whose figures the
 README's Results table gives; other runs are named in the row.
 Design failures met on the way, with their causes and fixes, are in docs/failures.md; the
 corner crossings outside the locked corners in docs/corners.md.
@@ -28,7 +28,7 @@ corner crossings outside the locked corners in docs/corners.md.
      - Bit 0's low trip needs a negative bit current
      - medium
      - Trips measured by adding current on TA or TB; the dead-LSB blind spot is in the datasheet
-     - st_threshold, 16 trips at three corners (CI: high trips 1.534..1.5471 LSB, low 1.5268..1.5511 LSB)
+     - st_threshold, 16 trips at three corners (CI: high trips 1.534..1.5469 LSB, low 1.5268..1.5511 LSB)
    * - DR3
      - TA at 0.3..0.7 V at slow with 128 uA: cascodes leave saturation
      - high
@@ -43,12 +43,12 @@ corner crossings outside the locked corners in docs/corners.md.
      - A 300 um2 unit: sigma of midscale DNL 0.23..0.29 LSB
      - high
      - Unit 994 um2 (288 um x 3.45 um)
-     - dnl with ten seeds a corner; project row dnl_mid_sigma (CI: dnl_mid_sigma 0.14965 LSB (typ, sigma of 10 samples))
+     - dnl with ten seeds a corner; project row dnl_mid_sigma (CI: dnl_mid_sigma 0.14964 LSB (typ, sigma of 10 samples))
    * - DR6
      - AVDD ripple budget did not add up (1.02 mV of 0.8)
      - medium
      - IREF ripple, cascode and output-impedance shares budgeted
-     - psrr_avdd at three corners (CI: psrr_avdd 0.087055 mV (slow))
+     - psrr_avdd at three corners (CI: psrr_avdd 0.088015 mV (slow))
    * - DR7
      - The sequence filled 256 cycles exactly
      - medium
@@ -63,7 +63,7 @@ corner crossings outside the locked corners in docs/corners.md.
      - A model built from a block's own mismatch draw cannot match the macro's
      - high
      - The model bench measures weights in the whole netlist, same draw
-     - model_dnl at three corners; project row model_dnl_mismatch (CI: model_dnl 0.0052 LSB (fast); model_dnl_mismatch 0.0007 LSB (typ sample 2))
+     - model_dnl at three corners; project row model_dnl_mismatch (CI: model_dnl 0.0052 LSB (fast); model_dnl_mismatch 0.0006 LSB (typ sample 2))
    * - DR10
      - Single-unit ladder splits 0.97:1 a stage: 3.9 LSB DNL
      - high
@@ -83,12 +83,12 @@ corner crossings outside the locked corners in docs/corners.md.
      - Flipping THS moved the slow diode node: low trip read 1.9..3.9 LSB
      - high
      - One 1.5 uA sink steered between TA and TB; TB equaliser
-     - st_threshold's low trips at the second strobe (CI: high trips 1.534..1.5471 LSB, low 1.5268..1.5511 LSB)
+     - st_threshold's low trips at the second strobe (CI: high trips 1.534..1.5469 LSB, low 1.5268..1.5511 LSB)
    * - DR14
      - VSWH draws 0.65 pC at midscale, not 0.3 pC
      - low
-     - Reservoir and regulator sized for the switch and line charge
-     - step's vswh_droop_mv (CI: VSWH droop at most 10.951 (fast) mV, over the architecture's 10 mV, back within 1 mV in at most 40.23 (fast) ns; signoff/pending vswh_droop_in_macro)
+     - Reservoir and regulator sized for the switch and line charge; the reservoir's MOS capacitor 30 devices for the one-size driver (F62)
+     - step's vswh_droop_mv (CI: VSWH droop at most 8.887 (fast) mV, back within 1 mV in at most 46.23 (fast) ns; with the one-size driver 22 reservoir devices had drooped 10.951 mV, docs/failures.md F62)
    * - DR15
      - In power-down a path from AVDD into Rset held shut by leakage alone (about 4 uA after milliseconds)
      - high
@@ -103,7 +103,7 @@ corner crossings outside the locked corners in docs/corners.md.
      - Wake-up left out the ladder's 300 pF gate line
      - low
      - Counted; measured without a boost: inside 20 us with 9 us to spare
-     - wake bench, project row wake at three corners (CI: wake 9.566..10.645 us)
+     - wake bench, project row wake at three corners (CI: wake 9.564..10.644 us)
    * - DR18
      - The DVDD power-down figure included the benches' input buffers
      - low
@@ -123,12 +123,12 @@ corner crossings outside the locked corners in docs/corners.md.
      - startup printed settle_us = 0 for a bias chain that never starts
      - high
      - Each final current within 15 % of its design value and the mirror ratios within 2 %, before timing
-     - tests/test_startup.py (caught on the old script, docs/failures.md F43); startup at three corners (CI: startup 15.287..15.78 us)
+     - tests/test_startup.py (caught on the old script, docs/failures.md F43); startup at three corners (CI: startup 15.323..15.788 us)
    * - R2
      - step printed settle_ns = 0 for an output that never moves
      - high
      - The step must be 0.1..1.9 LSB before settling is timed
-     - tests/test_step.py (caught on the old script, F43); settle at three corners (CI: settle 2.5..3.98 ns)
+     - tests/test_step.py (caught on the old script, F43); settle at three corners (CI: settle 2.5..3.96 ns)
    * - R3
      - No measurement script had a test
      - medium
@@ -138,12 +138,12 @@ corner crossings outside the locked corners in docs/corners.md.
      - psrr printed 0 mV for DVDD (six digits of 0.51 V)
      - medium
      - Vp - Vn less its mean written per case, measured in benches/psrr.py; each run's ripple checked to 100 mV +- 5 %
-     - psrr_dvdd at three corners (CI: psrr_dvdd 3.7893e-05..4.9013e-05 mV, printed as numbers)
+     - psrr_dvdd at three corners (CI: psrr_dvdd 3.6204e-05..4.6513e-05 mV, printed as numbers)
    * - R5
      - DVSS carried no current; the datasheet called it the logic ground
      - medium
      - Every DVDD gate returns to DVSS (datasheet, Supplies and grounds)
-     - psrr third case, project row psrr_dvss at three corners (CI: psrr_dvss 3.2384e-05..4.5816e-05 mV)
+     - psrr third case, project row psrr_dvss at three corners (CI: psrr_dvss 3.114e-05..4.3346e-05 mV)
    * - R6
      - The review record was a run history, not this table
      - low
@@ -153,4 +153,4 @@ corner crossings outside the locked corners in docs/corners.md.
      - make dnl failed on a fresh clone: the model was not built
      - medium
      - Every target builds what it uses
-     - .ci/run runs make dnl on a pristine copy of the clean clone, made before anything is built, beside make test (CI: make dnl ran on a pristine copy of the clean clone: dnl_worst_lsb 0.1370 LSB at typ)
+     - .ci/run runs make dnl on a pristine copy of the clean clone, made before anything is built, beside make test (CI: make dnl ran on a pristine copy of the clean clone: dnl_worst_lsb 0.1371 LSB at typ)

@@ -58,12 +58,12 @@ layout-png`): [vi_conv](docs/vi_conv.png), [cas_bias](docs/cas_bias.png),
 All figures below come from one run: `.ci/run` (which runs `make test`: `signoff run
 signoff/blom_ladder.toml`, with the measurement scripts' tests and each leaf's `signoff run
 signoff/NAME.toml` beside it; and `make dnl` beside that on a pristine copy of the checkout) on a
-clean clone of commit 3ed9b66, 2026-12-24, on 8 cores with an empty HOME, at the corners typ,
+clean clone of commit 792fbee, 2026-12-24, on 8 cores with an empty HOME, at the corners typ,
 slow and fast (dnl and inl with 10 mismatch samples a corner, the trip points with mismatch on 5
 and the model's gap on 3 typical samples). The macro's rows ran on the drawn ladder_core's
 extraction (fingers joined) with the other leaves' schematics ("met on the schematic" in
-signoff's words; signoff/pending leaves_extracted_in_macro says why). The run took 43.6 minutes
-and 302 CPU-minutes of user and system time, over CI's budget of about 30 minutes and 200
+signoff's words; signoff/pending leaves_extracted_in_macro says why). The run took 42.8 minutes
+and 290 CPU-minutes of user and system time, over CI's budget of about 30 minutes and 200
 CPU-minutes (open: signoff/pending ci_run_budget).
 
 Verdicts: blom_ladder SIGNOFF PASS (all 35 rows, the lock and the three planted faults); vi_conv,
@@ -74,25 +74,25 @@ macro off, and the macro is not assembled yet.
 
 | Row | Quantity | Limit | Worst (where) | Range over the run | Status |
 |---|---|---|---|---|---|
-| dnl | largest \|DNL\|, 10 mismatch samples a corner | <= 0.9 LSB | 0.4521 LSB (fast sample 9) | 0.0638 .. 0.4521 | met |
-| dnl_typ | largest \|DNL\|, nominal devices | <= 0.9 LSB | 0.137 LSB (typ) | - | met |
-| inl | largest \|INL\|, endpoint fit, 10 samples a corner | <= 1 LSB | 0.2639 LSB (slow sample 9) | 0.0565 .. 0.2639 | met |
+| dnl | largest \|DNL\|, 10 mismatch samples a corner | <= 0.9 LSB | 0.4522 LSB (fast sample 9) | 0.0638 .. 0.4522 | met |
+| dnl_typ | largest \|DNL\|, nominal devices | <= 0.9 LSB | 0.1371 LSB (typ) | - | met |
+| inl | largest \|INL\|, endpoint fit, 10 samples a corner | <= 1 LSB | 0.2639 LSB (slow sample 9) | 0.0564 .. 0.2639 | met |
 | typ_inl | largest \|INL\|, nominal (project row) | <= 1 LSB | 0.1161 LSB (typ) | - | met |
-| dnl_mid_sigma | sigma of DNL at 127 -> 128, 10 typical samples (project row, DR5) | <= 0.2 LSB | 0.14965 LSB (typ, sigma of 10 samples) | - | met |
+| dnl_mid_sigma | sigma of DNL at 127 -> 128, 10 typical samples (project row, DR5) | <= 0.2 LSB | 0.14964 LSB (typ, sigma of 10 samples) | - | met |
 | ladder_split | largest 2^k x split error of stage k (project row) | <= 0.25 LSB | 0.16987 LSB (fast) | 0.12899 .. 0.16987 | met |
 | span | Vp - Vn, code 255 less code 0 | >= 0.9894 and <= 1.0506 V | 1.0191 V (fast) | 1.0191 .. 1.0194 | met |
-| settle | 127 -> 128 within 2 mV, real edges | <= 500 ns | 3.98 ns (slow) | 2.5 .. 3.98 | met |
-| glitch | 127 -> 128 glitch impulse (stretch) | <= 10 pV*s | 20.053 pV*s (slow) | 10.664 .. 20.053 | missed (stretch; signoff/pending glitch_on_schematic_driver) |
-| psrr_avdd | Vp - Vn p-p, 100 mV p-p 1 MHz on AVDD, code 255 | <= 2 mV | 0.087055 mV (slow) | 0.063187 .. 0.087055 | met |
-| psrr_dvdd | Vp - Vn p-p, 100 mV p-p 10 MHz on DVDD | <= 2 mV | 4.9013e-05 mV (slow) | 3.7893e-05 .. 4.9013e-05 | met |
-| psrr_dvss | Vp - Vn p-p, 100 mV p-p 10 MHz on DVSS against AVSS (project row, R5) | <= 2 mV | 4.5816e-05 mV (slow) | 3.2384e-05 .. 4.5816e-05 | met |
-| stability | smallest phase margin, every loop | >= 60 deg | 70.866 deg (typ) | 70.866 .. 71.709 | met |
-| startup | 5 us AVDD ramp until IREF, IBIAS, ITH within 1 % | <= 20 us | 15.78 us (slow) | 15.287 .. 15.78 | met |
-| iavdd | AVDD current, averaged, code moving | <= 1.2 mA | 0.46276 mA (typ) | - | met |
+| settle | 127 -> 128 within 2 mV, real edges | <= 500 ns | 3.96 ns (slow) | 2.5 .. 3.96 | met |
+| glitch | 127 -> 128 glitch impulse (stretch) | <= 10 pV*s | 20.023 pV*s (slow) | 10.688 .. 20.023 | missed (stretch; signoff/pending glitch_on_schematic_driver) |
+| psrr_avdd | Vp - Vn p-p, 100 mV p-p 1 MHz on AVDD, code 255 | <= 2 mV | 0.088015 mV (slow) | 0.063539 .. 0.088015 | met |
+| psrr_dvdd | Vp - Vn p-p, 100 mV p-p 10 MHz on DVDD | <= 2 mV | 4.6513e-05 mV (slow) | 3.6204e-05 .. 4.6513e-05 | met |
+| psrr_dvss | Vp - Vn p-p, 100 mV p-p 10 MHz on DVSS against AVSS (project row, R5) | <= 2 mV | 4.3346e-05 mV (slow) | 3.114e-05 .. 4.3346e-05 | met |
+| stability | smallest phase margin, every loop | >= 60 deg | 72.442 deg (typ) | 72.442 .. 72.91 | met |
+| startup | 5 us AVDD ramp until IREF, IBIAS, ITH within 1 % | <= 20 us | 15.788 us (slow) | 15.323 .. 15.788 | met |
+| iavdd | AVDD current, averaged, code moving | <= 1.2 mA | 0.46277 mA (typ) | - | met |
 | pd_iavdd | AVDD current, EN low (project row, DR15) | <= 1 uA | 0.023915 uA (fast) | 0.0036704 .. 0.023915 | met |
 | pd_idvdd | the macro's DVDD current, EN low (project row, DR18) | <= 0.1 uA | 0.0031273 uA (fast) | 0.0001151 .. 0.0031273 | met |
-| wake | EN's rise to Vp - Vn at code 255 within 0.5 LSB (project row, DR17) | <= 20 us | 10.645 us (slow) | 9.566 .. 10.645 | met |
-| st_threshold_high | self-test high trip | >= 1 and <= 2 LSB | 1.5471 LSB (typ) | 1.534 .. 1.5471 | met |
+| wake | EN's rise to Vp - Vn at code 255 within 0.5 LSB (project row, DR17) | <= 20 us | 10.644 us (slow) | 9.564 .. 10.644 | met |
+| st_threshold_high | self-test high trip | >= 1 and <= 2 LSB | 1.5469 LSB (typ) | 1.534 .. 1.5469 | met |
 | st_threshold_low | self-test low trip (magnitude) | >= 1 and <= 2 LSB | 1.5511 LSB (slow) | 1.5268 .. 1.5511 | met |
 | st_threshold_high_mismatch | high trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.6701 LSB (typ sample 4) | 1.5319 .. 1.6701 | met |
 | st_threshold_low_mismatch | low trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.5806 LSB (typ sample 3) | 1.4254 .. 1.5806 | met |
@@ -102,8 +102,8 @@ macro off, and the macro is not assembled yet.
 | st_fault_wake | fault case 2 flagged after a wake-up (project row, DR19) | >= 1 flag | 1 flag (typ fault_case=2 wake=1) | - | met |
 | st_cycles_wake | its cycles | <= 256 cycles | 237 cycles (typ fault_case=2 wake=1) | - | met |
 | model_dnl | \|model's largest \|DNL\| - transistors'\|, nominal | <= 0.2 LSB | 0.0052 LSB (fast) | 0.0005 .. 0.0052 | met |
-| model_dnl_mismatch | the same, 3 typical samples (project row, DR9) | <= 0.2 LSB | 0.0007 LSB (typ sample 2) | 0.0006 .. 0.0007 | met |
-| model_dnl_worst | the model's largest \|DNL\| (project row) | <= 0.9 LSB | 0.1375 LSB (typ) | - | met |
+| model_dnl_mismatch | the same, 3 typical samples (project row, DR9) | <= 0.2 LSB | 0.0006 LSB (typ sample 2) | 0.0005 .. 0.0006 | met |
+| model_dnl_worst | the model's largest \|DNL\| (project row) | <= 0.9 LSB | 0.1376 LSB (typ) | - | met |
 | inl_yield | 200 model seeds within 1 LSB of INL (stretch) | >= 95 % | 100 % (typ) | - | met |
 | selftest_model | failed runs of the sequence on the model (project row) | <= 0 runs | 0 runs (typ) | - | met |
 | seq_bench | failed checks, sequencer's RTL bench | <= 0 failures | 0 failures | - | met |
@@ -119,13 +119,15 @@ row on the block alone at typ, slow and fast), same run:
 |---|---|---|---|---|
 | ladder_core | 83,505 | 66 units point-symmetric, strings interleaved; dummies; guard ring | ladder_split 0.179 LSB (<= 0.25) | SIGNOFF OPEN (area goal, 80,000 um2) |
 | vi_conv | 30,398 | mirror units in one common-centroid row with dummies; input pair ABBA; Rset's 25 units in a row with dummies | phase margin 69.0 deg (>= 60); IREF 0.0013 % off its target (within 1 %) | SIGNOFF PASS |
-| cas_bias | 64,188 | replica and regulator pairs ABBA; VSWH's MIMs over its MOS capacitor | VCAS margin 569 mV (>= 150); VSWH droop 4.9 mV (<= 10) | SIGNOFF PASS |
+| cas_bias | 64,188 | replica and regulator pairs ABBA; VSWH's MIMs over its MOS capacitor | VCAS margin 569 mV (>= 150); VSWH droop 3.8 mV (<= 10) | SIGNOFF PASS |
 | sw_drv | 2,095 (x 9) | latch N's and latch P's chains as two halves, routed alike | crossing 0.998 VSWH (>= 0.75); delay 3.48 ns (<= 5) | SIGNOFF PASS |
 | st_comp | 66,241 | mirror 8 + 8 units ABBA/BAAB; preamp pair cross-quad; rhigh between dummies; latch mirrored | every trip within 1.5 +- 0.35 LSB (worst 1.533) | SIGNOFF PASS |
 | out_load | 1,552 | the two loads' units ABABAB with a dummy at each end | each load 2178 Ohm (2 kOhm +- 20 %); match with mismatch, mean - 3 sigma -0.62 % against 0.5 % | SIGNOFF OPEN (the match with mismatch) |
 | en_ctl | 511 | none | levels 0.16 uV from the rails (<= 0.1 V); delay 11.3 ns (<= 100) | SIGNOFF PASS |
 
-The leaves' boxes sum to 251,359 um2 before the top level's routes, over the architecture's
+VSWH's droop at the 127 to 128 step in the whole macro (step bench; the architecture's budget
+for cas_bias, at most 10 mV): 8.538..8.887 mV, back within 1 mV in 39..46 ns (same run).
+The leaves' boxes sum to 265,250 um2 before the top level's routes, over the architecture's
 0.2 mm2 for the whole macro (signoff/pending macro_area). Power-down and the other figures of
 the run: docs/datasheet.md; the design review's findings with the run that answers each:
 doc/design_review.rst.

@@ -1,7 +1,7 @@
 # blom-ladder datasheet
 
 8-bit current-steering DAC hard macro for IHP SG13G2, with an on-chip self-test.
-Status: not signed off (see "Sign-off status" below); its figures are the CI run of commit 3ed9b66
+Status: not signed off (see "Sign-off status" below); its figures are the CI run of commit 792fbee
 (2026-12-24), every leaf drawn, the macro's rows on ladder_core's extraction and the other leaves'
 schematics.
 
@@ -41,7 +41,7 @@ Block diagram, blocks and ports: README.md, docs/interfaces.md.
    +0.51 V. Hold TA7..TA0, TB7..TB0, TT, THS and STB low in normal use.
 5. Outputs: OUTP and OUTN, each through its on-chip 2 kOhm load from AVDD (output common mode
    about AVDD - 0.26 V); the benches load each with 1 pF. Settling of the midscale step: within
-   0.5 LSB in 3.98 ns at worst (row settle, slow; Results below).
+   0.5 LSB in 3.96 ns at worst (row settle, slow; Results below).
 6. Self-test: connect st_seq's TA[7:0], TB[7:0], TT, THS, STB to the macro's pins and its CMP
    input to the macro's CMP; run st_seq on a 10 MHz clock, release RSTN, raise START (an
    asynchronous input, synchronised inside); DONE rises 237 clock edges after the edge that
@@ -81,8 +81,8 @@ TA[7:0], TB[7:0], TT, THS, STB, FLAG[7:0], DONE out, every output from a flip-fl
 | DVDD | 1.08 | 1.2 | 1.32 | V | corners slow / typ / fast |
 | temperature | -40 | 27 | 105 | C | corners slow / typ / fast |
 | VREF | | 0.6 | | V | |
-| AVDD current | | 0.46276 | 1.2 | mA | row iavdd, typ, code moving (CI run of commit 3ed9b66) |
-| AVDD current, EN low | | 4.12 nA | 1 uA | | row pd_iavdd (CI run of commit 3ed9b66) |
+| AVDD current | | 0.46277 | 1.2 | mA | row iavdd, typ, code moving (CI run of commit 792fbee) |
+| AVDD current, EN low | | 4.12 nA | 1 uA | | row pd_iavdd (CI run of commit 792fbee) |
 | DVDD current | | 0 (static) | | | the input buffers' edges only |
 | sequencer clock | | 10 | | MHz | st_seq, timed at 100 ns |
 
@@ -110,9 +110,9 @@ then the ladder's gate line (about 300 pF) charged by the 32 uA reference (desig
 
 | quantity | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| AVDD current, EN low | 4.12 nA | 3.67 nA | 23.9 nA | 1 uA | supply bench, CI run of commit 3ed9b66 |
-| the macro's DVDD current, EN low | 0.132 nA | 0.115 nA | 3.13 nA | 0.1 uA | supply bench, CI run of commit 3ed9b66 |
-| wake-up, EN's rise to code 255 within 0.5 LSB | 9.57 us | 10.6 us | 10.3 us | 20 us | wake bench, CI run of commit 3ed9b66 |
+| AVDD current, EN low | 4.12 nA | 3.67 nA | 23.9 nA | 1 uA | supply bench, CI run of commit 792fbee |
+| the macro's DVDD current, EN low | 0.132 nA | 0.115 nA | 3.13 nA | 0.1 uA | supply bench, CI run of commit 792fbee |
+| wake-up, EN's rise to code 255 within 0.5 LSB | 9.56 us | 10.6 us | 10.3 us | 20 us | wake bench, CI run of commit 792fbee |
 | Vp - Vn in power-down | 0 | 0 | 0 | - | wake bench |
 
 No boost of the gate line was needed: the reference charges it within the budget at every corner.
@@ -120,7 +120,7 @@ No boost of the gate line was needed: the reference charges it within the budget
 ## Results
 
 Every row of the specification and of the project, from one run: `.ci/run` on a clean clone of
-commit 3ed9b66 (2026-12-24), which runs `make test` (`signoff run signoff/blom_ladder.toml`, with
+commit 792fbee (2026-12-24), which runs `make test` (`signoff run signoff/blom_ladder.toml`, with
 the measurement scripts' tests and each leaf's `signoff run signoff/NAME.toml` beside it) and
 `make dnl` on a pristine copy of the checkout.
 Corners: typ (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C), fast (ff,
@@ -130,25 +130,25 @@ as schematics. The run's own table is build/signoff/blom_ladder/spec/table.md.
 
 | Row | Quantity | Limit | Worst (where) | Range over the run | Status |
 |---|---|---|---|---|---|
-| dnl | largest \|DNL\|, 10 mismatch samples a corner | <= 0.9 LSB | 0.4521 LSB (fast sample 9) | 0.0638 .. 0.4521 | met |
-| dnl_typ | largest \|DNL\|, nominal devices | <= 0.9 LSB | 0.137 LSB (typ) | - | met |
-| inl | largest \|INL\|, endpoint fit, 10 samples a corner | <= 1 LSB | 0.2639 LSB (slow sample 9) | 0.0565 .. 0.2639 | met |
+| dnl | largest \|DNL\|, 10 mismatch samples a corner | <= 0.9 LSB | 0.4522 LSB (fast sample 9) | 0.0638 .. 0.4522 | met |
+| dnl_typ | largest \|DNL\|, nominal devices | <= 0.9 LSB | 0.1371 LSB (typ) | - | met |
+| inl | largest \|INL\|, endpoint fit, 10 samples a corner | <= 1 LSB | 0.2639 LSB (slow sample 9) | 0.0564 .. 0.2639 | met |
 | typ_inl | largest \|INL\|, nominal (project row) | <= 1 LSB | 0.1161 LSB (typ) | - | met |
-| dnl_mid_sigma | sigma of DNL at 127 -> 128, 10 typical samples (project row, DR5) | <= 0.2 LSB | 0.14965 LSB (typ, sigma of 10 samples) | - | met |
+| dnl_mid_sigma | sigma of DNL at 127 -> 128, 10 typical samples (project row, DR5) | <= 0.2 LSB | 0.14964 LSB (typ, sigma of 10 samples) | - | met |
 | ladder_split | largest 2^k x split error of stage k (project row) | <= 0.25 LSB | 0.16987 LSB (fast) | 0.12899 .. 0.16987 | met |
 | span | Vp - Vn, code 255 less code 0 | >= 0.9894 and <= 1.0506 V | 1.0191 V (fast) | 1.0191 .. 1.0194 | met |
-| settle | 127 -> 128 within 2 mV, real edges | <= 500 ns | 3.98 ns (slow) | 2.5 .. 3.98 | met |
-| glitch | 127 -> 128 glitch impulse (stretch) | <= 10 pV*s | 20.053 pV*s (slow) | 10.664 .. 20.053 | missed (stretch; signoff/pending glitch_on_schematic_driver) |
-| psrr_avdd | Vp - Vn p-p, 100 mV p-p 1 MHz on AVDD, code 255 | <= 2 mV | 0.087055 mV (slow) | 0.063187 .. 0.087055 | met |
-| psrr_dvdd | Vp - Vn p-p, 100 mV p-p 10 MHz on DVDD | <= 2 mV | 4.9013e-05 mV (slow) | 3.7893e-05 .. 4.9013e-05 | met |
-| psrr_dvss | Vp - Vn p-p, 100 mV p-p 10 MHz on DVSS against AVSS (project row, R5) | <= 2 mV | 4.5816e-05 mV (slow) | 3.2384e-05 .. 4.5816e-05 | met |
-| stability | smallest phase margin, every loop | >= 60 deg | 70.866 deg (typ) | 70.866 .. 71.709 | met |
-| startup | 5 us AVDD ramp until IREF, IBIAS, ITH within 1 % | <= 20 us | 15.78 us (slow) | 15.287 .. 15.78 | met |
-| iavdd | AVDD current, averaged, code moving | <= 1.2 mA | 0.46276 mA (typ) | - | met |
+| settle | 127 -> 128 within 2 mV, real edges | <= 500 ns | 3.96 ns (slow) | 2.5 .. 3.96 | met |
+| glitch | 127 -> 128 glitch impulse (stretch) | <= 10 pV*s | 20.023 pV*s (slow) | 10.688 .. 20.023 | missed (stretch; signoff/pending glitch_on_schematic_driver) |
+| psrr_avdd | Vp - Vn p-p, 100 mV p-p 1 MHz on AVDD, code 255 | <= 2 mV | 0.088015 mV (slow) | 0.063539 .. 0.088015 | met |
+| psrr_dvdd | Vp - Vn p-p, 100 mV p-p 10 MHz on DVDD | <= 2 mV | 4.6513e-05 mV (slow) | 3.6204e-05 .. 4.6513e-05 | met |
+| psrr_dvss | Vp - Vn p-p, 100 mV p-p 10 MHz on DVSS against AVSS (project row, R5) | <= 2 mV | 4.3346e-05 mV (slow) | 3.114e-05 .. 4.3346e-05 | met |
+| stability | smallest phase margin, every loop | >= 60 deg | 72.442 deg (typ) | 72.442 .. 72.91 | met |
+| startup | 5 us AVDD ramp until IREF, IBIAS, ITH within 1 % | <= 20 us | 15.788 us (slow) | 15.323 .. 15.788 | met |
+| iavdd | AVDD current, averaged, code moving | <= 1.2 mA | 0.46277 mA (typ) | - | met |
 | pd_iavdd | AVDD current, EN low (project row, DR15) | <= 1 uA | 0.023915 uA (fast) | 0.0036704 .. 0.023915 | met |
 | pd_idvdd | the macro's DVDD current, EN low (project row, DR18) | <= 0.1 uA | 0.0031273 uA (fast) | 0.0001151 .. 0.0031273 | met |
-| wake | EN's rise to Vp - Vn at code 255 within 0.5 LSB (project row, DR17) | <= 20 us | 10.645 us (slow) | 9.566 .. 10.645 | met |
-| st_threshold_high | self-test high trip | >= 1 and <= 2 LSB | 1.5471 LSB (typ) | 1.534 .. 1.5471 | met |
+| wake | EN's rise to Vp - Vn at code 255 within 0.5 LSB (project row, DR17) | <= 20 us | 10.644 us (slow) | 9.564 .. 10.644 | met |
+| st_threshold_high | self-test high trip | >= 1 and <= 2 LSB | 1.5469 LSB (typ) | 1.534 .. 1.5469 | met |
 | st_threshold_low | self-test low trip (magnitude) | >= 1 and <= 2 LSB | 1.5511 LSB (slow) | 1.5268 .. 1.5511 | met |
 | st_threshold_high_mismatch | high trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.6701 LSB (typ sample 4) | 1.5319 .. 1.6701 | met |
 | st_threshold_low_mismatch | low trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.5806 LSB (typ sample 3) | 1.4254 .. 1.5806 | met |
@@ -158,8 +158,8 @@ as schematics. The run's own table is build/signoff/blom_ladder/spec/table.md.
 | st_fault_wake | fault case 2 flagged after a wake-up (project row, DR19) | >= 1 flag | 1 flag (typ fault_case=2 wake=1) | - | met |
 | st_cycles_wake | its cycles | <= 256 cycles | 237 cycles (typ fault_case=2 wake=1) | - | met |
 | model_dnl | \|model's largest \|DNL\| - transistors'\|, nominal | <= 0.2 LSB | 0.0052 LSB (fast) | 0.0005 .. 0.0052 | met |
-| model_dnl_mismatch | the same, 3 typical samples (project row, DR9) | <= 0.2 LSB | 0.0007 LSB (typ sample 2) | 0.0006 .. 0.0007 | met |
-| model_dnl_worst | the model's largest \|DNL\| (project row) | <= 0.9 LSB | 0.1375 LSB (typ) | - | met |
+| model_dnl_mismatch | the same, 3 typical samples (project row, DR9) | <= 0.2 LSB | 0.0006 LSB (typ sample 2) | 0.0005 .. 0.0006 | met |
+| model_dnl_worst | the model's largest \|DNL\| (project row) | <= 0.9 LSB | 0.1376 LSB (typ) | - | met |
 | inl_yield | 200 model seeds within 1 LSB of INL (stretch) | >= 95 % | 100 % (typ) | - | met |
 | selftest_model | failed runs of the sequence on the model (project row) | <= 0 runs | 0 runs (typ) | - | met |
 | seq_bench | failed checks, sequencer's RTL bench | <= 0 failures | 0 failures | - | met |
@@ -232,7 +232,7 @@ measures them on the transistors at a corner and writes them as a model card
 (model_params.spice in its run folder).
 
 The model's parameters as the model bench measured them on the transistors (nominal devices,
-the CI run of commit 3ed9b66; each corner's card is model_params.spice in its run folder):
+the CI run of commit 792fbee; each corner's card is model_params.spice in its run folder):
 
 | parameter | typ | slow | fast | unit |
 |---|---|---|---|---|
@@ -264,7 +264,7 @@ way.
 ## Sign-off status
 
 Sign-off is the `signoff` command (its last line is the verdict; only SIGNOFF PASS is signed
-off). In the CI run of commit 3ed9b66: signoff/blom_ladder.toml, SIGNOFF PASS (every row, the
+off). In the CI run of commit 792fbee: signoff/blom_ladder.toml, SIGNOFF PASS (every row, the
 locked limits and three planted faults passed; the glitch row, a stretch row, missed); vi_conv,
 cas_bias, sw_drv, st_comp and en_ctl, SIGNOFF PASS; ladder_core, SIGNOFF OPEN (its area goal,
 83,505 um2 against 80,000 um2) and out_load, SIGNOFF OPEN (the loads' match with mismatch). The
@@ -276,4 +276,4 @@ review's budget (DR8; the trip rows with mismatch, which judge the whole trip, h
 st_threshold at the crossing ff 3.6 V -40 C stopping in the simulator; st_threshold's strobes at
 bits 3..1; two finds in the architecture's out_load entries; the kit's Magic rules counting gate
 area as substrate capacitance (tool:). CI's run budget, about 30 minutes and 200 CPU-minutes on 8
-cores, stays open: that run took 43.6 minutes and 302 CPU-minutes of user and system time.
+cores, stays open: that run took 42.8 minutes and 290 CPU-minutes of user and system time.

@@ -699,4 +699,5 @@ four more rows of the capacitor array, about 13,000 um2 more of cas_bias) meets 
 about 10 % margin at fast. Fix: MCR 30 devices (cells/cas_bias.sch), layout/cas_bias.py's capacitor
 array fifteen rows of two (cas_bias 64,188 um2 from 50,297); `signoff run signoff/cas_bias.toml`
 passes (its block droop 3.848 mV) and `signoff sim signoff/blom_ladder.toml step --corner fast`
-gives 8.887 mV, recovered in 46.2 ns.
+gives 8.887 mV, recovered in 46.2 ns. The clean-clone CI run of commit 792fbee: 8.538, 8.759 and
+8.887 mV at slow, typ and fast, recovered within 39..46 ns, every row of the macro met.
