@@ -241,4 +241,4 @@ C {lab_pin.sym} 580 630 0 0 {name=l64 sig_type=std_logic lab=ENAB}
 C {lab_pin.sym} 620 630 0 1 {name=l65 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 620 660 0 1 {name=l66 sig_type=std_logic lab=AVSS}
 T {MVSD 2u/0.45u: VSWH and its
-129 pF reservoir to AVSS} 660 680 0 0 0.15 0.15 {}
+164 pF reservoir to AVSS} 660 680 0 0 0.15 0.15 {}
