@@ -186,14 +186,13 @@ let vmin_b = 10
 let settle = vector(2)
 let svalid = vector(2) * 0
 let iavdd = 0
+let ivalid = 0
 if $?st_comp_trips_only
   echo "st_comp_trips_only: the four static trips alone"
 else
 * ---------------- headroom at 128 uA (operating points, both THS states) ----------------
 alter vca dc = 128e-6
 alter vcb dc = 128e-6
-let vmin_a = 10
-let vmin_b = 10
 let ths = 0
 while ths < 2
   alter vsel dc = ths
@@ -220,11 +219,10 @@ set iownv = "$&iown"
 destroy
 setplot const
 let iavdd = $iownv * 1e6
+let ivalid = 1
 
 * ---------------- settling after a step of both currents from 0 ----------------
 alter vsel dc = 1
-let settle = vector(2)
-let svalid = vector(2) * 0
 let k = 0
 while k < 2
   if k = 0
@@ -325,8 +323,7 @@ end
 if vmin_b < 10
   echo "tb_min_v = $&vmin_b"
 end
-if $?st_comp_trips_only
-else
+if ivalid = 1
   echo "iavdd_ua = $&iavdd"
 end
 if svalid[0] = 1
