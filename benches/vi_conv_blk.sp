@@ -6,7 +6,10 @@
 * Prints: iref_ua ibias_ua ith_ua iavdd_ua (means over 55..60 us, the end of the quiet
 * part of the transient), iref_ratio_err_pct (IREF against 8 x VREF / Rset, Rset read
 * from a replica of its 25 units at the same bias), iref_ripple_pct (IREF p-p over
-* 64..70 us as a % of IREF), pm_deg (from an .ac run, see below).
+* 64..70 us as a % of IREF). The op-amp loop, broken between the cell's pins VX (the follower's
+* source, the driver) and VXI (the op-amp's inverting input, the load) by the 0 V source vloop,
+* by Middlebrook's double injection in two .ac runs: benches/loopgain.py (the post script) prints
+* its phase margin pm_deg, its crossover and its gain margin.
 
 .option method=gear reltol=1e-4
 
@@ -15,10 +18,13 @@ vavdd avdd_b 0 dc {vdd} pwl(0 0 5u {vdd})
 vrip avdd_c avdd_b dc 0 sin(0 0.05 1meg 60u)
 vmeas AVDD avdd_c 0
 
-vref VREF 0 dc 0.6 ac 1
+vref VREF 0 dc 0.6
 
-* the loop closed: the cell's loop-break pins VX and VXI joined on one net
-xvi AVDD 0 VREF IREF IBIAS ITH AVDD 0 VX VX vi_conv
+* the loop closed through the 0 V break source vloop between the cell's pins VX and VXI;
+* iinj drives 1 A AC into VX in the current run (0 otherwise)
+xvi AVDD 0 VREF IREF IBIAS ITH AVDD 0 VX VXI vi_conv
+vloop VX VXI dc 0 ac 0
+iinj 0 VX dc 0 ac 0
 
 * IREF into the reference-diode stand-in, through an ammeter
 viref IREF ird 0
@@ -86,20 +92,16 @@ echo "ith_ua = $&ith_ua"
 echo "iref_ratio_err_pct = $&iref_ratio_err_pct"
 echo "iavdd_ua = $&iavdd_ua"
 echo "iref_ripple_pct = $&iref_ripple_pct"
-* phase margin: the loop is unity feedback (VX to the op-amp's inverting input), so
-* the closed-loop H = v(vx)/v(vref) = A/(1+A), and the loop gain A = H/(1-H); the
-* roots of 1+A are the closed loop's poles. No element is inserted in the cell.
+* the loop gain: voltage run (1 V AC in vloop, VX = VXI + 1), then current run (1 A AC into
+* VX; i(vloop) flows from VX into VXI), at the supply's dc value
 destroy all
-save v(vx) v(vref)
-ac dec 50 1 1g
-let hcl = v(vx)/v(vref)
-let aloop = hcl/(1-hcl)
-let amag = db(aloop)
-let aph = 180/pi*cph(aloop)
-meas ac fc_hz when amag=0
-meas ac ph_c find aph when amag=0
-let pm_deg = 180 + ph_c
-echo "ugf_hz = $&fc_hz"
-echo "pm_deg = $&pm_deg"
+save v(vx) v(vxi) i(vloop)
+alter @vloop[acmag] = 1
+ac dec 50 1k 1g
+wrdata loop_vi_v.txt v(vx) v(vxi)
+alter @vloop[acmag] = 0
+alter @iinj[acmag] = 1
+ac dec 50 1k 1g
+wrdata loop_vi_i.txt i(vloop)
 .endc
 .end

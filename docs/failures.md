@@ -701,3 +701,25 @@ array fifteen rows of two (cas_bias 64,188 um2 from 50,297); `signoff run signof
 passes (its block droop 3.848 mV) and `signoff sim signoff/blom_ladder.toml step --corner fast`
 gives 8.887 mV, recovered in 46.2 ns. The clean-clone CI run of commit 792fbee: 8.538, 8.759 and
 8.887 mV at slow, typ and fast, recovered within 39..46 ns, every row of the macro met.
+
+F63. vi_conv's op-amp loop on its extraction missed the stability row's 60 deg, and both
+phase-margin benches overstated it. Measured by Middlebrook's double injection between VX and
+VXI (the vi_conv_blk bench after the fix below, `signoff sim signoff/vi_conv.toml vi_conv_blk
+--corner C` on the extracted vi_conv alone): 65.2, 51.9 and 62.7 deg at typ, slow and fast, with
+5.4, 3.6 and 7.4 dB of gain margin and the crossover at 7.1, 10.5 and 5.3 MHz; on scratch copies
+of the extracted netlist run by ngspice alone, 48.5 deg and 3.5 dB at ff 3.6 V -40 C.
+The benches' faults:
+1. benches/stability.sp took the current run's ratio as -(1 - ix) / ix. The 1 A injected into the
+   driver side splits into ix through the break towards the load and 1 - ix into the driver, so
+   Ti = (1 - ix) / ix. On a gain of -10 behind 1 kOhm into 1 kOhm (loop gain 5) the old formula
+   gives -61, and on the macro it read about the voltage run's figure: 96 deg for vi_conv's
+   schematic at slow, where the loop has 70 (the VSWH loop's figure barely moved, 72.7 deg).
+2. benches/vi_conv_blk.sp took A = H / (1 - H) from the closed loop's VX / VREF. That holds only
+   where VREF and VXI reach VX by the same path; VXI's passes the d1 mirror, so it read 69..76 deg
+   where the loop has 52..65.
+3. Neither formula had a known-answer test.
+Fix of the benches: both decks write the voltage and the current run of each loop
+(loop_LOOP_v.txt, loop_LOOP_i.txt) and benches/loopgain.py forms Tv, Ti and T, the phase margin at
+every unity crossing and the gain margin; tests/test_loopgain.py holds it to the two-port above,
+a three-pole loop of known margins split over unequal impedances, and the same loop in ngspice
+broken at two places (one measured voltage run first, the other current run first).
