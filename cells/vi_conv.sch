@@ -194,26 +194,28 @@ T {gain-stage load = 2 units (8 uA)} 1590 -650 0 0 0.15 0.15 {}
 N 1550 -570 1550 -400 {}
 N 1550 -400 1550 -250 {}
 C {lab_pin.sym} 1550 -400 0 0 {name=l76 sig_type=std_logic lab=OUT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1530 -220 0 0 {name=M2 l=10u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1530 -220 0 0 {name=M2 l=3u w=4.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1510 -220 0 0 {name=l77 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1550 -190 0 1 {name=l78 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1550 -220 0 1 {name=l79 sig_type=std_logic lab=AVSS}
-T {gain stage 16u/10u at 8 uA: the loads'
-current density, so d2 = d1 (no
-systematic offset)} 1590 -160 0 0 0.15 0.15 {}
+T {gain stage 4.8u/3u at 8 uA: the loads' W/L at
+twice their current, so d2 ~ d1; short: its gate
+(~40 fF) keeps the second stage's pole (gm2 over
+d2's and OUT's capacitance) far above crossover} 1590 -160 0 0 0.15 0.15 {}
 N 1550 -400 1700 -400 {}
 N 1700 -400 1700 -370 {}
-C {sg13g2_pr/rppd.sym} 1700 -340 0 0 {name=RZ w=0.5e-6 l=117e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1700 -340 0 0 {name=RZ w=0.5e-6 l=70e-6 model=rppd body=AVSS spiceprefix=X b=0 m=1}
 N 1700 -310 1700 -285 {}
 C {lab_pin.sym} 1700 -285 0 1 {name=l80 sig_type=std_logic lab=nz}
 N 1700 -285 1700 -260 {}
-C {sg13g2_pr/cap_cmim.sym} 1700 -230 0 0 {name=CC model=cap_cmim w=25.5e-6 l=25.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1700 -230 0 0 {name=CC model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1700 -200 0 1 {name=l81 sig_type=std_logic lab=d2}
-T {Rz 60 kOhm, well above 1/gm(M2) ~20 kOhm:
-the Miller zero moves into the left half plane
-and lifts the phase at crossover (fast corner)} 1730 -380 0 0 0.15 0.15 {}
-T {Cc 1 pF: crossover ~5 MHz, loop gain
-at 1 MHz rejects AVDD ripple on VX} 1730 -240 0 0 0.15 0.15 {}
+T {Rz 36 kOhm, 1.7/gm(M2) (1/gm ~21 kOhm): the
+Miller zero in the left half plane near 8 MHz,
+above crossover, so the gain keeps falling (gain margin)} 1730 -380 0 0 0.15 0.15 {}
+T {Cc 1.4 pF: crossover 3.3..3.9 MHz at the
+corners, under the d1 mirror's pole (~4.5 MHz);
+loop gain at 1 MHz (~11 dB) rejects AVDD ripple on VX} 1730 -240 0 0 0.15 0.15 {}
 T {Power-down (EN low: ENA at AVSS, ENAB at AVDD; architecture, Power-down (EN)). Every path from AVDD into Rset
 is cut by a driven node, none by leakage alone (design review DR15): MPD pulls the mirrors' gate VG to AVDD,
 MOD the op-amp's output (the follower MN0's gate) to AVSS, MSD clamps the start-up node SU to AVSS while

@@ -88,7 +88,7 @@ def stack(x, y, net, tm):
 X0 = 3.0
 rppd(X0, 2.5, 0.5, 243, ["VGD", "VG"], rot=True)                    # RF: filter into VG
 rppd(X0 + 1.5, 5.0, 0.5, 219, ["VGD", "VC"], rot=True)              # RB: cascode bias drop
-rppd(X0 + 3.0, 7.5, 0.5, 117, ["OUT", "nz"], rot=True)              # RZ: Miller zero
+rppd(X0 + 3.0, 7.5, 0.5, 70, ["OUT", "nz"], rot=True)               # RZ: Miller zero
 # (each row starts 1.5 um right of the one below, so the heads' drops pass each other; their heads
 # reach Metal2 by straps 4 um along the bar, so each drop finds a free place)
 
@@ -118,7 +118,7 @@ NMOS = [  # name, w, l, ng, gate, drain, source
     ("MN0", 10, 1, 1, "OUT", "VC", "VX"),        # Rset follower
     ("ML1", 8, 10, 1, "d1", "d1", "AVSS"),       # op-amp load pair, side by side
     ("ML2", 8, 10, 1, "d1", "d2", "AVSS"),
-    ("M2", 16, 10, 2, "d2", "OUT", "AVSS"),      # gain stage
+    ("M2", 4.8, 3, 2, "d2", "OUT", "AVSS"),      # gain stage
     ("MSN", 8, 10, 1, "d1", "SU", "AVSS"),       # start-up sense (a copy of ML1)
     ("MSU", 2, 1, 1, "SU", "VGD", "AVSS"),       # start-up pull-down
     ("MOD", 0.5, 0.45, 1, "ENAB", "OUT", "AVSS"),  # power-down switches
@@ -192,12 +192,12 @@ box("nwell", X0 - 1.2, YP - 3.6, W_in - 0.8, YT + 2.2)
 
 # Substrate tie strip (ptap1) between the Rset row and the AVDD NWell
 YS = YR + 46.15 + 1.5
-tap("ptap1", X0, YS, W_in - X0 - 2.0, 1.0, "AVSS", [X0 + 20 + 40 * i for i in range(int((W_in - 30) / 40) + 1)])
+tap("ptap1", X0, YS, W_in - X0 - 2.0, 1.0, "AVSS", [X0 + 23 + 40 * i for i in range(int((W_in - 30) / 40) + 1)])
 
 # ---- MIM capacitors over the devices (Metal5 and TopMetal1 only): CF (VG to AVDD, 63u) over the
-# Rset row, CC (nz to d2, 25.5u) over the NMOS devices.
+# Rset row, CC (nz to d2, 30u) over the NMOS devices.
 mim(X0 + 8.0, YR + 4.0, 63, "VG", "AVDD")
-mim(XN + 20.0, YN + 14.0, 25.5, "nz", "d2")
+mim(XN + 20.0, YN + 14.0, 30, "nz", "d2")
 
 # Thick gate oxide over every device at once
 H = YT + 1.0 + 2.2 + 1.0
@@ -255,9 +255,13 @@ for net, x0, x1, y in sorted(terms, key=lambda t: t[1] != t[2]):
                        key=lambda k: abs(k - mid))
         xd = next((k for k in cands if free(k, y0, y1, net)), None)
         assert xd is not None, "no free Metal3 place for %s" % net
+    # a drop of the same net whose Metal3 already overlaps this one at the track holds the Via3
+    # (two overlapping Via3 cuts would make one cut of the wrong size, V3.a)
+    shared = any(d[3] == net and 0 < abs(d[0] - xd) < 0.4 and d[1] <= yt <= d[2] for d in drops)
     drops.append((xd, y0, y1, net))
     via("v2", xd, y)
-    via("v3", xd, yt)
+    if not shared:
+        via("v3", xd, yt)
     box("m3", xd - 0.2, y0 - 0.3, xd + 0.2, y1 + 0.3)
 for key, (yt, x0, x1) in tracks.items():
     if not isinstance(key, tuple):
