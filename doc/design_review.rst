@@ -98,7 +98,7 @@ corner crossings outside the locked corners in docs/corners.md.
      - Monitors and loop breaks cannot move into the harness; LVS refuses a drawn loop break
      - high
      - Loop breaks became leaf pins: vi_conv's VX and VXI, cas_bias's FB, joined at the top level through vloop and vfb, which the stability bench opens
-     - stability row (both loops' margins, on the extracted leaves); vi_conv_blk and cas_bias's rows on each leaf alone
+     - stability row (both loops' margins; vi_conv's schematic in the macro, signoff/pending leaves_extracted_in_macro); vi_conv_blk and cas_bias's rows on each leaf alone, extracted
    * - DR17
      - Wake-up left out the ladder's 300 pF gate line
      - low
@@ -154,3 +154,8 @@ corner crossings outside the locked corners in docs/corners.md.
      - medium
      - Every target builds what it uses
      - .ci/run runs make dnl on a pristine copy of the clean clone, made before anything is built, beside make test (CI: make dnl ran on a pristine copy of the clean clone: dnl_worst_lsb 0.1371 LSB at typ)
+   * - R8
+     - vi_conv's extracted loop: 51.9 deg, 3.6 dB gain margin at slow; both benches overstated it
+     - high
+     - Short gain stage, Cc 1.4 pF, Rz 36 kOhm; double injection, benches/loopgain.py (F63)
+     - tests/test_loopgain.py; vi_conv_pm, vi_conv_gain_margin (commit 5199771: 71.27 deg, 13.322 dB)

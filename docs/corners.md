@@ -45,11 +45,11 @@ with the architecture's budget for that block by reading.
 
 | bench (block) | figure | limit | a slow | b ff_hot_3v0 | c ss_hot_3v0 | d ff_res_wcs | e ss_res_bcs | f ff_cold_3v6 |
 |---|---|---|---|---|---|---|---|---|
-| vi_conv_blk (vi_conv) | pm_deg | >= 60 (budget) | 84.6 | 75.9 | 86.4 | 87.9 | 79.9 | 77.6 |
+| vi_conv_blk (vi_conv) | pm_deg, by the former closed-loop formula, which overstated it (superseded below) | >= 60 (budget) | 84.6 | 75.9 | 86.4 | 87.9 | 79.9 | 77.6 |
 | | iref_ripple_pct (100 mV p-p, 1 MHz) | <= 0.1 (budget) | 0.085 | 0.071 | 0.071 | 0.077 | 0.078 | 0.085 |
 | | iref_ratio_err_pct | none (span budget) | 0.0006 | 0.0024 | 0.0015 | 0.0012 | 0.0014 | 0.0014 |
 | | iref_ua | 32 uA at typ, follows VREF/Rset | 29.38 | 35.01 | 28.68 | 29.11 | 35.54 | 35.87 |
-| stability (vi_conv, cas_bias) | pm_deg (row stability) | >= 60 | 71.10 met | 72.08 met | 72.58 met | 70.73 met | 71.11 met | 69.64 met |
+| stability (vi_conv, cas_bias) | pm_deg (row stability), with the former sign error, which overstated vi_conv's loop (superseded below) | >= 60 | 71.10 met | 72.08 met | 72.58 met | 70.73 met | 71.11 met | 69.64 met |
 | startup (bias chain) | settle_us (row startup) | <= 20 | 15.79 met | 16.11 met | 18.78 met | 17.01 met | 14.14 met | 12.90 met |
 | ladder_blk (ladder_core) | split_worst_lsb (row ladder_split) | <= 0.25 | 0.157 met | 0.173 met | 0.132 met | 0.152 met | 0.110 met | 0.188 met |
 | | split_lsb_b7, b6, b5 | | -0.145, 0.134, 0.157 | -0.173, 0.000, 0.030 | -0.132, 0.027, 0.047 | -0.152, 0.061, 0.084 | -0.110, 0.088, 0.101 | -0.188, 0.108, 0.140 |
@@ -111,3 +111,36 @@ own ideal 4 uA ITH, so they show the comparator alone; st_threshold shows it on 
 - dnl runs at a, b and c take 321 s, 427 s and 373 s with three runs sharing the machine, above the
   architecture's run budget of 3 min a dnl run (that budget is for CI's corners; these cases
   are not in CI).
+
+## vi_conv's loop on its extraction
+
+The benches above measured vi_conv's loop by formulas that overstated it (docs/failures.md F63).
+Rerun at commit 5199771 (vi_conv's mended compensation), by Middlebrook's double injection
+(benches/loopgain.py), with signoff/vi_conv_crossings.toml, which is signoff/crossings.toml with
+vi_conv's drawn layout, so vi_conv's extraction stands in for its schematic:
+
+    signoff sim signoff/vi_conv_crossings.toml vi_conv_blk --corner ff_hot_3v0,ss_hot_3v0,ff_res_wcs,ss_res_bcs,ff_cold_3v6 --samples 0 -j 3
+    signoff sim signoff/vi_conv_crossings.toml stability --corner typ,slow,fast,ff_cold_3v6 --samples 0 -j 2
+
+The locked corners' vi_conv_blk figures are `signoff run signoff/vi_conv.toml` at the same commit.
+Phase margin / gain margin / crossover:
+
+| bench | typ | slow | fast | b ff_hot_3v0 | c ss_hot_3v0 | d ff_res_wcs | e ss_res_bcs | f ff_cold_3v6 |
+|---|---|---|---|---|---|---|---|---|
+| vi_conv_blk (vi_conv alone) | 81.1 / 15.5 dB / 3.53 MHz | 90.1 / 13.3 / 3.89 | 71.3 / 17.8 / 3.27 | 71.2 / 17.8 / 3.26 | 77.9 / 18.0 / 2.38 | 86.2 / 14.6 / 3.25 | 75.7 / 16.3 / 3.89 | 82.6 / 13.2 / 5.15 |
+| stability, vi_conv's loop in the macro | 80.8 / 15.5 / 3.53 | 89.9 / 13.3 / 3.89 | 71.1 / 17.8 / 3.27 | - | - | - | - | 82.3 / 13.3 / 5.15 |
+| stability, cas_bias's VSWH loop in the macro | 72.4 / 40.5 / 4.36 | 72.7 / 39.9 / 4.58 | 72.9 / 41.6 / 3.85 | - | - | - | - | 71.0 / 40.9 / 5.35 |
+
+Before the mending, the same vi_conv_blk bench on the drawn vi_conv read 65.2 / 5.4 dB, 51.9 / 3.6
+and 62.7 / 7.4 at typ, slow and fast (commit 1197362), and scratch copies of its extraction 48.5 /
+3.5 at f. vi_conv_blk's iref_ripple_pct on the extraction, 0.171..0.203 % for 100 mV p-p at
+1 MHz at the crossings (0.170..0.210 % at the locked corners), did not move with the mending (it
+was 0.170..0.210 % before); the block bench's reference-string stand-in has no ladder gate line
+and so none of its pole, which the architecture's budget counts. The slower loop moved the start-up
+and the wake-up a little (schematic vi_conv, as in CI; `signoff sim signoff/blom_ladder.toml
+startup --corner slow`, `signoff sim signoff/crossings.toml startup --corner ss_hot_3v0 --samples
+0`, `signoff sim signoff/blom_ladder.toml wake --corner slow`, at commit 5199771 and at commit
+c5beb03 before it): startup at slow 15.788 to 15.931 us, at c 18.807 to 18.974 us (the least
+margin, against 20 us); wake at slow 10.644 to 10.977 us. The macro with vi_conv's extraction at
+slow (`signoff sim signoff/vi_conv_crossings.toml psrr --corner slow --samples 0`, the circuits of
+commit 5199771) gives psrr_avdd 0.229 mV (at most 2 mV; 0.088 mV with vi_conv's schematic in CI).

@@ -723,3 +723,35 @@ Fix of the benches: both decks write the voltage and the current run of each loo
 every unity crossing and the gain margin; tests/test_loopgain.py holds it to the two-port above,
 a three-pole loop of known margins split over unequal impedances, and the same loop in ngspice
 broken at two places (one measured voltage run first, the other current run first).
+Cause in the circuit (small-signal figures from the operating point at slow): the gain stage M2
+(16u/10u, two fingers) put 0.46 pF of gate on d2, so the second stage's pole, gm2 (48 uS) over
+d2's and OUT's capacitance, sat near 11 MHz, at the crossover; the drawn OUT's 78 fF of wiring
+moved it lower (with OUT's wiring capacitances taken out of the extraction: 72.3 deg at slow).
+Rz (60 kOhm, about 3/gm2) put the Miller zero near 3.6 MHz, below the crossover, where it lifted
+the phase but held the gain near gm1 (Rz - 1/gm2), about 2, beyond it: hence the gain margin.
+The d1 mirror's pole (ML1, ML2 and the start-up sensor MSN, about 0.8 pF against 24 uS, 4.6 MHz)
+takes about 15 deg more at the crossover.
+Trials on copies of the extracted netlist (sizes edited in the netlist, ngspice alone, no layout
+drawn), phase margin / gain margin at typ, slow, fast and ff 3.6 V -40 C:
+
+| Trial | typ | slow | fast | ff 3.6 V -40 C |
+|---|---|---|---|---|
+| as drawn | 65.2 / 5.4 | 51.9 / 3.6 | 62.7 / 7.4 | 48.5 / 3.5 |
+| Cc 36 um square alone | 87.7 / 5.7 | 63.2 / 3.7 | 89.3 / 7.9 | 65.1 / 3.7 |
+| Rz halved alone | 48.2 / 11.4 | 54.9 / 10.7 | 40.3 / 10.6 | 45.1 / 9.6 |
+| Rz 1.5 times alone | 9.7 / 0.9 | -9.9 / -1.0 | 41.0 / 3.0 | -10.3 / -1.0 |
+| M2 4u/5u a finger | 90.0 / 7.3 | 87.8 / 5.3 | 82.0 / 9.6 | 83.8 / 5.1 |
+| M2 4u/5u, Rz 80 um | 75.4 / 12.2 | 83.8 / 10.2 | 65.6 / 14.2 | 75.5 / 10.0 |
+| M2 2.4u/3u, Rz 70 um, Cc 28 um | 77.3 / 15.5 | 86.0 / 13.4 | 67.8 / 17.7 | 78.6 / 13.3 |
+| M2 2.4u/3u, Rz 70 um, Cc 30 um (kept) | 80.6 / 15.6 | 89.6 / 13.4 | 70.8 / 17.9 | 82.1 / 13.4 |
+
+A larger Cc alone or a smaller Rz alone trades one margin for the other; only a faster second
+stage gives both. Not taken: MSN at 1.6u/2u (the same W/L, a twentieth of the gate on d1), which
+added about 3 deg at fast. Fix: M2 4.8u/3u (two fingers of 2.4u, about 40 fF of gate), Cc 30 um
+square (1.4 pF), Rz 70 um (36 kOhm, 1.7/gm2; the zero near 8 MHz, above the crossover), drawn in
+layout/vi_conv.py (commit 5199771). `signoff run signoff/vi_conv.toml` at that commit: SIGNOFF PASS,
+phase margin 81.06, 90.11 and 71.27 deg and gain margin 15.47, 13.32 and 17.78 dB at typ, slow and
+fast, crossover 3.53, 3.89 and 3.27 MHz. A larger second-stage current was not tried.
+The project rows vi_conv_gain_margin and stability_gain_margin (at least 10 dB) now hold the gain
+margin beside the phase margin. The crossings and the rows that a slower loop moves (startup,
+wake): docs/corners.md.
