@@ -28,27 +28,15 @@ import sys
 
 import numpy as np
 
-from wavefile import fail
+from wavefile import fail, load
 
 START_PHASE = (-170.0, 10.0)        # deg: T's phase at the lowest frequency of a negative-feedback loop
 
 
 def read_vectors(path, count):
     """Complex vectors from an AC wrdata file (f, re, im for each vector); returns f and the vectors."""
-    if not os.path.isfile(path):
-        fail(f"{path}: no such file (the bench wrote no AC data)")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        fail(f"{path}: a line is not {3 * count} numbers ({error})")
-    if data.shape[0] < 3 or data.shape[1] != 3 * count:
-        fail(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, expected f, re, im for each of {count} vectors")
-    if not np.all(np.isfinite(data)):
-        fail(f"{path}: holds a value that is not a finite number")
-    f = data[:, 0]
-    if np.any(data[:, 3::3] != f[:, None]) or np.any(np.diff(f) <= 0) or f[0] <= 0:
-        fail(f"{path}: the frequency columns differ, do not increase or are not positive")
-    return f, [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
+    data = load(path, count, ac=True)
+    return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(count)]
 
 
 def loop_gain(vd, vl, ix):

@@ -2,9 +2,10 @@
 post scripts (each imports it from benches/).
 
 `wrdata FILE a b` writes one line a time point: t, a, t, b (each vector beside its own time
-column). load() returns those rows checked: the file is there, every line is 2 x vectors
-numbers, every number finite, the time columns equal and increasing; anything else ends the
-script through fail(), with a message and exit status 1, before any figure is printed.
+column); after an AC run, f, re(a), im(a), f, re(b), im(b). load() returns those rows checked:
+the file is there, every line is 2 (AC: 3) x vectors numbers, every number finite, the time (or
+frequency) columns equal and increasing; anything else ends the script through fail(), with a
+message and exit status 1, before any figure is printed.
 """
 import os
 import sys
@@ -16,22 +17,24 @@ def fail(message):
     sys.exit(f"error: {message}")
 
 
-def load(path, vectors):
-    """The wrdata file's rows as an array (t, v1, t, v2, ...), checked; fails with a message."""
+def load(path, vectors, ac=False):
+    """The wrdata file's rows as an array (t, v1, t, v2, ...), checked; fails with a message.
+    With ac, an AC run's file of complex vectors: f, re, im for each vector (f positive)."""
+    per, scale, what = (3, "frequency", "f, re and im") if ac else (2, "time", "t and a value")
     if not os.path.isfile(path):
-        fail(f"{path}: no such file (the bench wrote no waveform)")
+        fail(f"{path}: no such file (the bench wrote no {'AC data' if ac else 'waveform'})")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
-        fail(f"{path}: a line is not {2 * vectors} numbers ({error})")
-    if data.shape[0] < 2 or data.shape[1] != 2 * vectors:
+        fail(f"{path}: a line is not {per * vectors} numbers ({error})")
+    if data.shape[0] < 2 or data.shape[1] != per * vectors:
         fail(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns, "
-             f"expected t and a value for each of {vectors} vectors")
+             f"expected {what} for each of {vectors} vectors")
     if not np.all(np.isfinite(data)):
         fail(f"{path}: holds a value that is not a finite number")
     t = data[:, 0]
-    if np.any(data[:, 2::2] != t[:, None]) or np.any(np.diff(t) <= 0):
-        fail(f"{path}: the time columns differ or do not increase")
+    if np.any(data[:, per::per] != t[:, None]) or np.any(np.diff(t) <= 0) or (ac and t[0] <= 0):
+        fail(f"{path}: the {scale} columns differ or do not increase" + (" from above 0" if ac else ""))
     return data
 
 
