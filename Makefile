@@ -123,9 +123,12 @@ DRAWN   := ladder_core vi_conv cas_bias sw_drv st_comp out_load en_ctl
 GDS     := $(DRAWN:%=build/gds/%.gds)
 layout: $(GDS)
 
+# The kit's PCell library writes its preprocessed modules to the temporary folder under fixed
+# names, so two KLayout runs at once (CI's make test beside make dnl) can delete each other's:
+# each layout gets a temporary folder of its own in build/tmp.
 build/gds/%.gds: layout/%.py layout/kit.py
-	@mkdir -p build/gds
-	GDS=$@ $(KLAYOUT) -r $<
+	@mkdir -p build/gds build/tmp/$*
+	GDS=$@ TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -r $<
 
 # A drawn leaf's netlist for the benches: signoff extracts it (Magic, capacitance, a device a
 # finger) and layout/join_fingers.py joins each transistor's fingers into one device as the
@@ -146,7 +149,8 @@ build/pex/%.spice: build/gds/%.gds build/netlist/%.spice layout/join_fingers.py 
 layout-png: $(DRAWN:%=docs/%.png)
 
 docs/%.png: build/gds/%.gds layout/png.py
-	GDS=$< PNG=$@ $(KLAYOUT) -r layout/png.py
+	@mkdir -p build/tmp/$*
+	GDS=$< PNG=$@ TMPDIR=$(CURDIR)/build/tmp/$* $(KLAYOUT) -r layout/png.py
 
 # What .ci/run calls: build everything, then the measurement scripts' tests (tests/run_tests.py,
 # Python's unittest) and the project's sign-off: each drawn leaf alone (signoff/NAME.toml: drc,

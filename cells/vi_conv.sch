@@ -194,11 +194,11 @@ T {gain-stage load = 2 units (8 uA)} 1590 -650 0 0 0.15 0.15 {}
 N 1550 -570 1550 -400 {}
 N 1550 -400 1550 -250 {}
 C {lab_pin.sym} 1550 -400 0 0 {name=l76 sig_type=std_logic lab=OUT}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1530 -220 0 0 {name=M2 l=3u w=4.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1530 -220 0 0 {name=M2 l=3u w=5u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1510 -220 0 0 {name=l77 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1550 -190 0 1 {name=l78 sig_type=std_logic lab=AVSS}
 C {lab_pin.sym} 1550 -220 0 1 {name=l79 sig_type=std_logic lab=AVSS}
-T {gain stage 4.8u/3u at 8 uA: the loads' W/L at
+T {gain stage 5u/3u at 8 uA: about the loads' W/L at
 twice their current, so d2 ~ d1; short: its gate
 (~40 fF) keeps the second stage's pole (gm2 over
 d2's and OUT's capacitance) far above crossover} 1590 -160 0 0 0.15 0.15 {}

@@ -118,7 +118,7 @@ NMOS = [  # name, w, l, ng, gate, drain, source
     ("MN0", 10, 1, 1, "OUT", "VC", "VX"),        # Rset follower
     ("ML1", 8, 10, 1, "d1", "d1", "AVSS"),       # op-amp load pair, side by side
     ("ML2", 8, 10, 1, "d1", "d2", "AVSS"),
-    ("M2", 4.8, 3, 2, "d2", "OUT", "AVSS"),      # gain stage
+    ("M2", 5, 3, 2, "d2", "OUT", "AVSS"),        # gain stage
     ("MSN", 8, 10, 1, "d1", "SU", "AVSS"),       # start-up sense (a copy of ML1)
     ("MSU", 2, 1, 1, "SU", "VGD", "AVSS"),       # start-up pull-down
     ("MOD", 0.5, 0.45, 1, "ENAB", "OUT", "AVSS"),  # power-down switches
