@@ -157,5 +157,5 @@ corner crossings outside the locked corners in docs/corners.md.
    * - R8
      - vi_conv's extracted loop: 51.9 deg, 3.6 dB gain margin at slow; both benches overstated it
      - high
-     - Short gain stage, Cc 1.4 pF, Rz 36 kOhm; double injection, benches/loopgain.py (F63)
-     - tests/test_loopgain.py; vi_conv_pm, vi_conv_gain_margin (commit 5199771: 71.27 deg, 13.322 dB)
+     - Short gain stage, Cc 1.4 pF, Rz 36 kOhm; double injection, benches/loopgain.py (F63, F64)
+     - tests/test_loopgain.py; vi_conv_pm, vi_conv_gain_margin (commit 6b34c03: 71.84 deg, 13.17 dB)

@@ -115,7 +115,7 @@ own ideal 4 uA ITH, so they show the comparator alone; st_threshold shows it on 
 ## vi_conv's loop on its extraction
 
 The benches above measured vi_conv's loop by formulas that overstated it (docs/failures.md F63).
-Rerun at commit 5199771 (vi_conv's mended compensation), by Middlebrook's double injection
+Rerun at commit 6b34c03 (vi_conv's mended compensation), by Middlebrook's double injection
 (benches/loopgain.py), with signoff/vi_conv_crossings.toml, which is signoff/crossings.toml with
 vi_conv's drawn layout, so vi_conv's extraction stands in for its schematic:
 
@@ -123,24 +123,24 @@ vi_conv's drawn layout, so vi_conv's extraction stands in for its schematic:
     signoff sim signoff/vi_conv_crossings.toml stability --corner typ,slow,fast,ff_cold_3v6 --samples 0 -j 2
 
 The locked corners' vi_conv_blk figures are `signoff run signoff/vi_conv.toml` at the same commit.
-Phase margin / gain margin / crossover:
+Phase margin (deg) / gain margin (dB) / crossover (MHz):
 
 | bench | typ | slow | fast | b ff_hot_3v0 | c ss_hot_3v0 | d ff_res_wcs | e ss_res_bcs | f ff_cold_3v6 |
 |---|---|---|---|---|---|---|---|---|
-| vi_conv_blk (vi_conv alone) | 81.1 / 15.5 dB / 3.53 MHz | 90.1 / 13.3 / 3.89 | 71.3 / 17.8 / 3.27 | 71.2 / 17.8 / 3.26 | 77.9 / 18.0 / 2.38 | 86.2 / 14.6 / 3.25 | 75.7 / 16.3 / 3.89 | 82.6 / 13.2 / 5.15 |
-| stability, vi_conv's loop in the macro | 80.8 / 15.5 / 3.53 | 89.9 / 13.3 / 3.89 | 71.1 / 17.8 / 3.27 | - | - | - | - | 82.3 / 13.3 / 5.15 |
+| vi_conv_blk (vi_conv alone) | 81.6 / 15.3 / 3.54 | 90.6 / 13.2 / 3.91 | 71.8 / 17.6 / 3.28 | 71.8 / 17.7 / 3.27 | 78.5 / 17.8 / 2.39 | 86.7 / 14.5 / 3.27 | 76.2 / 16.2 / 3.91 | 83.1 / 13.1 / 5.18 |
+| stability, vi_conv's loop in the macro | 81.4 / 15.4 / 3.54 | 90.4 / 13.2 / 3.91 | 71.7 / 17.7 / 3.28 | - | - | - | - | 82.8 / 13.1 / 5.17 |
 | stability, cas_bias's VSWH loop in the macro | 72.4 / 40.5 / 4.36 | 72.7 / 39.9 / 4.58 | 72.9 / 41.6 / 3.85 | - | - | - | - | 71.0 / 40.9 / 5.35 |
 
-Before the mending, the same vi_conv_blk bench on the drawn vi_conv read 65.2 / 5.4 dB, 51.9 / 3.6
+Before the mending, the same vi_conv_blk bench on the drawn vi_conv read 65.2 / 5.4, 51.9 / 3.6
 and 62.7 / 7.4 at typ, slow and fast (commit 1197362), and scratch copies of its extraction 48.5 /
 3.5 at f. vi_conv_blk's iref_ripple_pct on the extraction, 0.171..0.203 % for 100 mV p-p at
 1 MHz at the crossings (0.170..0.210 % at the locked corners), did not move with the mending (it
 was 0.170..0.210 % before); the block bench's reference-string stand-in has no ladder gate line
-and so none of its pole, which the architecture's budget counts. The slower loop moved the start-up
-and the wake-up a little (schematic vi_conv, as in CI; `signoff sim signoff/blom_ladder.toml
-startup --corner slow`, `signoff sim signoff/crossings.toml startup --corner ss_hot_3v0 --samples
-0`, `signoff sim signoff/blom_ladder.toml wake --corner slow`, at commit 5199771 and at commit
-c5beb03 before it): startup at slow 15.788 to 15.931 us, at c 18.807 to 18.974 us (the least
-margin, against 20 us); wake at slow 10.644 to 10.977 us. The macro with vi_conv's extraction at
-slow (`signoff sim signoff/vi_conv_crossings.toml psrr --corner slow --samples 0`, the circuits of
-commit 5199771) gives psrr_avdd 0.229 mV (at most 2 mV; 0.088 mV with vi_conv's schematic in CI).
+and so none of its pole, which the architecture's budget counts. The macro with vi_conv's
+extraction at slow (`signoff sim signoff/vi_conv_crossings.toml psrr --corner slow --samples 0`,
+same commit) gives psrr_avdd 0.2285 mV (at most 2 mV; 0.088 mV with vi_conv's schematic).
+The slower loop moved the start-up and the wake-up a little (schematic vi_conv, as in CI;
+`signoff run signoff/blom_ladder.toml` and `signoff sim signoff/crossings.toml startup --corner
+ss_hot_3v0 --samples 0` at commit 6b34c03, against the CI run of commit 792fbee and the same
+crossing run at commit c5beb03): startup at slow 15.788 to 15.92 us, at c 18.807 to 18.928 us
+(the least margin, against 20 us); wake at slow 10.644 to 10.986 us.

@@ -743,15 +743,33 @@ drawn), phase margin / gain margin at typ, slow, fast and ff 3.6 V -40 C:
 | M2 4u/5u a finger | 90.0 / 7.3 | 87.8 / 5.3 | 82.0 / 9.6 | 83.8 / 5.1 |
 | M2 4u/5u, Rz 80 um | 75.4 / 12.2 | 83.8 / 10.2 | 65.6 / 14.2 | 75.5 / 10.0 |
 | M2 2.4u/3u, Rz 70 um, Cc 28 um | 77.3 / 15.5 | 86.0 / 13.4 | 67.8 / 17.7 | 78.6 / 13.3 |
-| M2 2.4u/3u, Rz 70 um, Cc 30 um (kept) | 80.6 / 15.6 | 89.6 / 13.4 | 70.8 / 17.9 | 82.1 / 13.4 |
+| M2 2.4u/3u, Rz 70 um, Cc 30 um (kept, drawn at 2.5u a finger: F64) | 80.6 / 15.6 | 89.6 / 13.4 | 70.8 / 17.9 | 82.1 / 13.4 |
 
 A larger Cc alone or a smaller Rz alone trades one margin for the other; only a faster second
 stage gives both. Not taken: MSN at 1.6u/2u (the same W/L, a twentieth of the gate on d1), which
-added about 3 deg at fast. Fix: M2 4.8u/3u (two fingers of 2.4u, about 40 fF of gate), Cc 30 um
-square (1.4 pF), Rz 70 um (36 kOhm, 1.7/gm2; the zero near 8 MHz, above the crossover), drawn in
-layout/vi_conv.py (commit 5199771). `signoff run signoff/vi_conv.toml` at that commit: SIGNOFF PASS,
-phase margin 81.06, 90.11 and 71.27 deg and gain margin 15.47, 13.32 and 17.78 dB at typ, slow and
-fast, crossover 3.53, 3.89 and 3.27 MHz. A larger second-stage current was not tried.
-The project rows vi_conv_gain_margin and stability_gain_margin (at least 10 dB) now hold the gain
-margin beside the phase margin. The crossings and the rows that a slower loop moves (startup,
-wake): docs/corners.md.
+added about 3 deg at fast. Fix: M2 5u/3u (two fingers of 2.5u, about 40 fF of gate; first drawn
+at 4.8u, F64), Cc 30 um square (1.4 pF), Rz 70 um (36 kOhm, 1.7/gm2; the zero near 8 MHz, above
+the crossover), drawn in layout/vi_conv.py. `signoff run signoff/vi_conv.toml` at commit 6b34c03:
+SIGNOFF PASS, phase margin 81.61, 90.63 and 71.84 deg and gain margin 15.31, 13.17 and 17.63 dB at
+typ, slow and fast, crossover 3.54, 3.91 and 3.28 MHz. A larger second-stage current was not
+tried. The project rows vi_conv_gain_margin and stability_gain_margin (at least 10 dB) now hold
+the gain margin beside the phase margin. The crossings and the rows that a slower loop moves
+(startup, wake): docs/corners.md.
+
+F64. The first drawing of F63's fix, M2 4.8u/3u (commit 3b4b7af), stopped three runs of the
+macro's rows in its clean-clone CI run with 'timestep too small': the dnl bench's typical sample 6
+at 1.60122 us (1.2 ns after a code edge), the startup bench at typ at 1.79026 us (in the AVDD
+ramp, AVDD about 1.17 V) and the self-test at slow at 60.1027 us. With `set ngdebug` the startup
+deck reports 'non-convergence, node vref is nan', F59's mechanism (a Newton iterate gone to NaN).
+The stops are numerical and move with any change: copies of the startup deck ran through with
+KLU off, trtol 7, rshunt 1e11 or maxord 1 (not with itl4 100 or gmin 1e-15), and with M2 at any
+of 5u/3u, 6.4u/4u, 8u/5u, 9.6u/6u, 3.2u/2u or one finger. Kept: M2 5u/3u, the W/L within 4 % and
+the margins within 0.6 deg; copies of all three stopped decks ran through with it, and so did
+`signoff run signoff/blom_ladder.toml` (SIGNOFF PASS, all 36 rows). The cause of the NaN is still
+not found (signoff/pending leaves_extracted_in_macro, F58..F61).
+
+F65. make dnl failed on the pristine copy in the same CI run: KLayout stopped drawing ladder_core
+with 'No such file or directory: /tmp/pnpMPA_code_pre.py'. The kit's PCell library writes each
+preprocessed module to the temporary folder under a fixed name and deletes it after loading, so
+make test's layout run in the clone and make dnl's in the copy, started together, removed each
+other's. Fix: the Makefile runs each layout (and its picture) with TMPDIR set to build/tmp/NAME.
