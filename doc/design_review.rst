@@ -5,7 +5,7 @@ Each finding of the design review (the plan's review, DR1..DR19; the second revi
 the review of the built macro, R1..R7) with its failing case, severity, the fix or the reason
 for none, and the test or run that covers it. Severity: *high*, a locked row fails or a faulty
 part passes the self-test; *medium*, a budget or a figure is wrong but no row fails; *low*, a
-record or a convenience. "CI" names the run of ``.ci/run`` on a clean clone of commit 792fbee, whose figures the
+record or a convenience. "CI" names the run of ``.ci/run`` on a clean clone of commit 3316cd6, whose figures the
 README's Results table gives; other runs are named in the row.
 Design failures met on the way, with their causes and fixes, are in docs/failures.md; the
 corner crossings outside the locked corners in docs/corners.md.
@@ -48,7 +48,7 @@ corner crossings outside the locked corners in docs/corners.md.
      - AVDD ripple budget did not add up (1.02 mV of 0.8)
      - medium
      - IREF ripple, cascode and output-impedance shares budgeted
-     - psrr_avdd at three corners (CI: psrr_avdd 0.088015 mV (slow))
+     - psrr_avdd at three corners (CI: psrr_avdd 0.08824 mV (slow))
    * - DR7
      - The sequence filled 256 cycles exactly
      - medium
@@ -98,12 +98,12 @@ corner crossings outside the locked corners in docs/corners.md.
      - Monitors and loop breaks cannot move into the harness; LVS refuses a drawn loop break
      - high
      - Loop breaks became leaf pins: vi_conv's VX and VXI, cas_bias's FB, joined at the top level through vloop and vfb, which the stability bench opens
-     - stability row (both loops' margins; vi_conv's schematic in the macro, signoff/pending leaves_extracted_in_macro); vi_conv_blk and cas_bias's rows on each leaf alone, extracted
+     - stability row (both loops' margins; vi_conv's schematic in the macro, signoff/pending leaves_extracted_in_macro); vi_conv_blk and cas_bias's rows on each leaf alone, extracted (CI: stability 72.401 deg (typ))
    * - DR17
      - Wake-up left out the ladder's 300 pF gate line
      - low
      - Counted; measured without a boost: inside 20 us with 9 us to spare
-     - wake bench, project row wake at three corners (CI: wake 9.564..10.644 us)
+     - wake bench, project row wake at three corners (CI: wake 9.868..10.986 us)
    * - DR18
      - The DVDD power-down figure included the benches' input buffers
      - low
@@ -123,7 +123,7 @@ corner crossings outside the locked corners in docs/corners.md.
      - startup printed settle_us = 0 for a bias chain that never starts
      - high
      - Each final current within 15 % of its design value and the mirror ratios within 2 %, before timing
-     - tests/test_startup.py (caught on the old script, docs/failures.md F43); startup at three corners (CI: startup 15.323..15.788 us)
+     - tests/test_startup.py (caught on the old script, docs/failures.md F43); startup at three corners (CI: startup 15.403..15.92 us)
    * - R2
      - step printed settle_ns = 0 for an output that never moves
      - high
@@ -133,17 +133,17 @@ corner crossings outside the locked corners in docs/corners.md.
      - No measurement script had a test
      - medium
      - Every post and command script's measuring part has tests: known answers, both orders, bad inputs
-     - tests/run_tests.py in make test (CI: 196 tests passed, 0 failed)
+     - tests/run_tests.py in make test (CI: 209 tests passed, 0 failed)
    * - R4
      - psrr printed 0 mV for DVDD (six digits of 0.51 V)
      - medium
      - Vp - Vn less its mean written per case, measured in benches/psrr.py; each run's ripple checked to 100 mV +- 5 %
-     - psrr_dvdd at three corners (CI: psrr_dvdd 3.6204e-05..4.6513e-05 mV, printed as numbers)
+     - psrr_dvdd at three corners (CI: psrr_dvdd 3.6444e-05..4.6532e-05 mV, printed as numbers)
    * - R5
      - DVSS carried no current; the datasheet called it the logic ground
      - medium
      - Every DVDD gate returns to DVSS (datasheet, Supplies and grounds)
-     - psrr third case, project row psrr_dvss at three corners (CI: psrr_dvss 3.114e-05..4.3346e-05 mV)
+     - psrr third case, project row psrr_dvss at three corners (CI: psrr_dvss 3.2447e-05..4.3993e-05 mV)
    * - R6
      - The review record was a run history, not this table
      - low
@@ -158,4 +158,4 @@ corner crossings outside the locked corners in docs/corners.md.
      - vi_conv's extracted loop: 51.9 deg, 3.6 dB gain margin at slow; both benches overstated it
      - high
      - Short gain stage, Cc 1.4 pF, Rz 36 kOhm; double injection, benches/loopgain.py (F63, F64)
-     - tests/test_loopgain.py; vi_conv_pm, vi_conv_gain_margin (commit 6b34c03: 71.84 deg, 13.17 dB)
+     - tests/test_loopgain.py; vi_conv_pm, vi_conv_gain_margin (CI: 71.845 deg, 13.171 dB)

@@ -58,18 +58,18 @@ layout-png`): [vi_conv](docs/vi_conv.png), [cas_bias](docs/cas_bias.png),
 All figures below come from one run: `.ci/run` (which runs `make test`: `signoff run
 signoff/blom_ladder.toml`, with the measurement scripts' tests and each leaf's `signoff run
 signoff/NAME.toml` beside it; and `make dnl` beside that on a pristine copy of the checkout) on a
-clean clone of commit 792fbee, 2026-12-24, on 8 cores with an empty HOME, at the corners typ,
+clean clone of commit 3316cd6, 2026-12-25, on 8 cores with an empty HOME, at the corners typ,
 slow and fast (dnl and inl with 10 mismatch samples a corner, the trip points with mismatch on 5
 and the model's gap on 3 typical samples). The macro's rows ran on the drawn ladder_core's
 extraction (fingers joined) with the other leaves' schematics ("met on the schematic" in
-signoff's words; signoff/pending leaves_extracted_in_macro says why). The run took 42.8 minutes
-and 290 CPU-minutes of user and system time, over CI's budget of about 30 minutes and 200
+signoff's words; signoff/pending leaves_extracted_in_macro says why). The run took 45.4 minutes
+and 312 CPU-minutes of user and system time, over CI's budget of about 30 minutes and 200
 CPU-minutes (open: signoff/pending ci_run_budget).
 
-Verdicts: blom_ladder SIGNOFF PASS (all 35 rows, the lock and the three planted faults); vi_conv,
+Verdicts: blom_ladder SIGNOFF PASS (all 36 rows, the lock and the three planted faults); vi_conv,
 cas_bias, sw_drv, st_comp and en_ctl SIGNOFF PASS; ladder_core SIGNOFF OPEN (its area goal) and
 out_load SIGNOFF OPEN (its match with mismatch), both on the pending list; the measurement
-scripts' tests: 196 passed, 0 failed. Only SIGNOFF PASS on every configuration would sign the
+scripts' tests: 209 passed, 0 failed. Only SIGNOFF PASS on every configuration would sign the
 macro off, and the macro is not assembled yet.
 
 | Row | Quantity | Limit | Worst (where) | Range over the run | Status |
@@ -80,18 +80,19 @@ macro off, and the macro is not assembled yet.
 | typ_inl | largest \|INL\|, nominal (project row) | <= 1 LSB | 0.1161 LSB (typ) | - | met |
 | dnl_mid_sigma | sigma of DNL at 127 -> 128, 10 typical samples (project row, DR5) | <= 0.2 LSB | 0.14964 LSB (typ, sigma of 10 samples) | - | met |
 | ladder_split | largest 2^k x split error of stage k (project row) | <= 0.25 LSB | 0.16987 LSB (fast) | 0.12899 .. 0.16987 | met |
-| span | Vp - Vn, code 255 less code 0 | >= 0.9894 and <= 1.0506 V | 1.0191 V (fast) | 1.0191 .. 1.0194 | met |
+| span | Vp - Vn, code 255 less code 0 | >= 0.9894 and <= 1.0506 V | 1.0192 V (fast) | 1.0192 .. 1.0193 | met |
 | settle | 127 -> 128 within 2 mV, real edges | <= 500 ns | 3.96 ns (slow) | 2.5 .. 3.96 | met |
 | glitch | 127 -> 128 glitch impulse (stretch) | <= 10 pV*s | 20.023 pV*s (slow) | 10.688 .. 20.023 | missed (stretch; signoff/pending glitch_on_schematic_driver) |
-| psrr_avdd | Vp - Vn p-p, 100 mV p-p 1 MHz on AVDD, code 255 | <= 2 mV | 0.088015 mV (slow) | 0.063539 .. 0.088015 | met |
-| psrr_dvdd | Vp - Vn p-p, 100 mV p-p 10 MHz on DVDD | <= 2 mV | 4.6513e-05 mV (slow) | 3.6204e-05 .. 4.6513e-05 | met |
-| psrr_dvss | Vp - Vn p-p, 100 mV p-p 10 MHz on DVSS against AVSS (project row, R5) | <= 2 mV | 4.3346e-05 mV (slow) | 3.114e-05 .. 4.3346e-05 | met |
-| stability | smallest phase margin, every loop | >= 60 deg | 72.442 deg (typ) | 72.442 .. 72.91 | met |
-| startup | 5 us AVDD ramp until IREF, IBIAS, ITH within 1 % | <= 20 us | 15.788 us (slow) | 15.323 .. 15.788 | met |
+| psrr_avdd | Vp - Vn p-p, 100 mV p-p 1 MHz on AVDD, code 255 | <= 2 mV | 0.08824 mV (slow) | 0.063751 .. 0.08824 | met |
+| psrr_dvdd | Vp - Vn p-p, 100 mV p-p 10 MHz on DVDD | <= 2 mV | 4.6532e-05 mV (slow) | 3.6444e-05 .. 4.6532e-05 | met |
+| psrr_dvss | Vp - Vn p-p, 100 mV p-p 10 MHz on DVSS against AVSS (project row, R5) | <= 2 mV | 4.3993e-05 mV (slow) | 3.2447e-05 .. 4.3993e-05 | met |
+| stability | smallest phase margin, every loop | >= 60 deg | 72.401 deg (typ) | 72.401 .. 72.869 | met |
+| stability_gain_margin | smallest gain margin, every loop (project row) | >= 10 dB | 12.712 dB (slow) | 12.712 .. 17.99 | met |
+| startup | 5 us AVDD ramp until IREF, IBIAS, ITH within 1 % | <= 20 us | 15.92 us (slow) | 15.403 .. 15.92 | met |
 | iavdd | AVDD current, averaged, code moving | <= 1.2 mA | 0.46277 mA (typ) | - | met |
 | pd_iavdd | AVDD current, EN low (project row, DR15) | <= 1 uA | 0.023915 uA (fast) | 0.0036704 .. 0.023915 | met |
 | pd_idvdd | the macro's DVDD current, EN low (project row, DR18) | <= 0.1 uA | 0.0031273 uA (fast) | 0.0001151 .. 0.0031273 | met |
-| wake | EN's rise to Vp - Vn at code 255 within 0.5 LSB (project row, DR17) | <= 20 us | 10.644 us (slow) | 9.564 .. 10.644 | met |
+| wake | EN's rise to Vp - Vn at code 255 within 0.5 LSB (project row, DR17) | <= 20 us | 10.986 us (slow) | 9.868 .. 10.986 | met |
 | st_threshold_high | self-test high trip | >= 1 and <= 2 LSB | 1.5469 LSB (typ) | 1.534 .. 1.5469 | met |
 | st_threshold_low | self-test low trip (magnitude) | >= 1 and <= 2 LSB | 1.5511 LSB (slow) | 1.5268 .. 1.5511 | met |
 | st_threshold_high_mismatch | high trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.6701 LSB (typ sample 4) | 1.5319 .. 1.6701 | met |
@@ -118,7 +119,7 @@ row on the block alone at typ, slow and fast), same run:
 | Leaf | Box (um2) | Matching | Its row on the block alone, worst | Verdict |
 |---|---|---|---|---|
 | ladder_core | 83,505 | 66 units point-symmetric, strings interleaved; dummies; guard ring | ladder_split 0.179 LSB (<= 0.25) | SIGNOFF OPEN (area goal, 80,000 um2) |
-| vi_conv | 30,398 | mirror units in one common-centroid row with dummies; input pair ABBA; Rset's 25 units in a row with dummies | phase margin 69.0 deg (>= 60); IREF 0.0013 % off its target (within 1 %) | SIGNOFF PASS |
+| vi_conv | 30,398 | mirror units in one common-centroid row with dummies; input pair ABBA; Rset's 25 units in a row with dummies | phase margin 71.8 deg (>= 60), gain margin 13.2 dB (>= 10), by double injection; IREF 0.0033 % off its target (within 1 %) | SIGNOFF PASS |
 | cas_bias | 64,188 | replica and regulator pairs ABBA; VSWH's MIMs over its MOS capacitor | VCAS margin 569 mV (>= 150); VSWH droop 3.8 mV (<= 10) | SIGNOFF PASS |
 | sw_drv | 2,095 (x 9) | latch N's and latch P's chains as two halves, routed alike | crossing 0.998 VSWH (>= 0.75); delay 3.48 ns (<= 5) | SIGNOFF PASS |
 | st_comp | 66,241 | mirror 8 + 8 units ABBA/BAAB; preamp pair cross-quad; rhigh between dummies; latch mirrored | every trip within 1.5 +- 0.35 LSB (worst 1.533) | SIGNOFF PASS |

@@ -1,8 +1,8 @@
 # blom-ladder datasheet
 
 8-bit current-steering DAC hard macro for IHP SG13G2, with an on-chip self-test.
-Status: not signed off (see "Sign-off status" below); its figures are the CI run of commit 792fbee
-(2026-12-24), every leaf drawn, the macro's rows on ladder_core's extraction and the other leaves'
+Status: not signed off (see "Sign-off status" below); its figures are the CI run of commit 3316cd6
+(2026-12-25), every leaf drawn, the macro's rows on ladder_core's extraction and the other leaves'
 schematics.
 
 ## What it is
@@ -81,8 +81,8 @@ TA[7:0], TB[7:0], TT, THS, STB, FLAG[7:0], DONE out, every output from a flip-fl
 | DVDD | 1.08 | 1.2 | 1.32 | V | corners slow / typ / fast |
 | temperature | -40 | 27 | 105 | C | corners slow / typ / fast |
 | VREF | | 0.6 | | V | |
-| AVDD current | | 0.46277 | 1.2 | mA | row iavdd, typ, code moving (CI run of commit 792fbee) |
-| AVDD current, EN low | | 4.12 nA | 1 uA | | row pd_iavdd (CI run of commit 792fbee) |
+| AVDD current | | 0.46277 | 1.2 | mA | row iavdd, typ, code moving (CI run of commit 3316cd6) |
+| AVDD current, EN low | | 4.12 nA | 1 uA | | row pd_iavdd (CI run of commit 3316cd6) |
 | DVDD current | | 0 (static) | | | the input buffers' edges only |
 | sequencer clock | | 10 | | MHz | st_seq, timed at 100 ns |
 
@@ -110,9 +110,9 @@ then the ladder's gate line (about 300 pF) charged by the 32 uA reference (desig
 
 | quantity | typ | slow | fast | limit | run |
 |---|---|---|---|---|---|
-| AVDD current, EN low | 4.12 nA | 3.67 nA | 23.9 nA | 1 uA | supply bench, CI run of commit 792fbee |
-| the macro's DVDD current, EN low | 0.132 nA | 0.115 nA | 3.13 nA | 0.1 uA | supply bench, CI run of commit 792fbee |
-| wake-up, EN's rise to code 255 within 0.5 LSB | 9.56 us | 10.6 us | 10.3 us | 20 us | wake bench, CI run of commit 792fbee |
+| AVDD current, EN low | 4.12 nA | 3.67 nA | 23.9 nA | 1 uA | supply bench, CI run of commit 3316cd6 |
+| the macro's DVDD current, EN low | 0.132 nA | 0.115 nA | 3.13 nA | 0.1 uA | supply bench, CI run of commit 3316cd6 |
+| wake-up, EN's rise to code 255 within 0.5 LSB | 9.87 us | 11.0 us | 10.5 us | 20 us | wake bench, CI run of commit 3316cd6 |
 | Vp - Vn in power-down | 0 | 0 | 0 | - | wake bench |
 
 No boost of the gate line was needed: the reference charges it within the budget at every corner.
@@ -120,7 +120,7 @@ No boost of the gate line was needed: the reference charges it within the budget
 ## Results
 
 Every row of the specification and of the project, from one run: `.ci/run` on a clean clone of
-commit 792fbee (2026-12-24), which runs `make test` (`signoff run signoff/blom_ladder.toml`, with
+commit 3316cd6 (2026-12-25), which runs `make test` (`signoff run signoff/blom_ladder.toml`, with
 the measurement scripts' tests and each leaf's `signoff run signoff/NAME.toml` beside it) and
 `make dnl` on a pristine copy of the checkout.
 Corners: typ (tt, AVDD 3.3 V, DVDD 1.2 V, 27 C), slow (ss, 3.0 V, 1.08 V, -40 C), fast (ff,
@@ -136,18 +136,19 @@ as schematics. The run's own table is build/signoff/blom_ladder/spec/table.md.
 | typ_inl | largest \|INL\|, nominal (project row) | <= 1 LSB | 0.1161 LSB (typ) | - | met |
 | dnl_mid_sigma | sigma of DNL at 127 -> 128, 10 typical samples (project row, DR5) | <= 0.2 LSB | 0.14964 LSB (typ, sigma of 10 samples) | - | met |
 | ladder_split | largest 2^k x split error of stage k (project row) | <= 0.25 LSB | 0.16987 LSB (fast) | 0.12899 .. 0.16987 | met |
-| span | Vp - Vn, code 255 less code 0 | >= 0.9894 and <= 1.0506 V | 1.0191 V (fast) | 1.0191 .. 1.0194 | met |
+| span | Vp - Vn, code 255 less code 0 | >= 0.9894 and <= 1.0506 V | 1.0192 V (fast) | 1.0192 .. 1.0193 | met |
 | settle | 127 -> 128 within 2 mV, real edges | <= 500 ns | 3.96 ns (slow) | 2.5 .. 3.96 | met |
 | glitch | 127 -> 128 glitch impulse (stretch) | <= 10 pV*s | 20.023 pV*s (slow) | 10.688 .. 20.023 | missed (stretch; signoff/pending glitch_on_schematic_driver) |
-| psrr_avdd | Vp - Vn p-p, 100 mV p-p 1 MHz on AVDD, code 255 | <= 2 mV | 0.088015 mV (slow) | 0.063539 .. 0.088015 | met |
-| psrr_dvdd | Vp - Vn p-p, 100 mV p-p 10 MHz on DVDD | <= 2 mV | 4.6513e-05 mV (slow) | 3.6204e-05 .. 4.6513e-05 | met |
-| psrr_dvss | Vp - Vn p-p, 100 mV p-p 10 MHz on DVSS against AVSS (project row, R5) | <= 2 mV | 4.3346e-05 mV (slow) | 3.114e-05 .. 4.3346e-05 | met |
-| stability | smallest phase margin, every loop | >= 60 deg | 72.442 deg (typ) | 72.442 .. 72.91 | met |
-| startup | 5 us AVDD ramp until IREF, IBIAS, ITH within 1 % | <= 20 us | 15.788 us (slow) | 15.323 .. 15.788 | met |
+| psrr_avdd | Vp - Vn p-p, 100 mV p-p 1 MHz on AVDD, code 255 | <= 2 mV | 0.08824 mV (slow) | 0.063751 .. 0.08824 | met |
+| psrr_dvdd | Vp - Vn p-p, 100 mV p-p 10 MHz on DVDD | <= 2 mV | 4.6532e-05 mV (slow) | 3.6444e-05 .. 4.6532e-05 | met |
+| psrr_dvss | Vp - Vn p-p, 100 mV p-p 10 MHz on DVSS against AVSS (project row, R5) | <= 2 mV | 4.3993e-05 mV (slow) | 3.2447e-05 .. 4.3993e-05 | met |
+| stability | smallest phase margin, every loop | >= 60 deg | 72.401 deg (typ) | 72.401 .. 72.869 | met |
+| stability_gain_margin | smallest gain margin, every loop (project row) | >= 10 dB | 12.712 dB (slow) | 12.712 .. 17.99 | met |
+| startup | 5 us AVDD ramp until IREF, IBIAS, ITH within 1 % | <= 20 us | 15.92 us (slow) | 15.403 .. 15.92 | met |
 | iavdd | AVDD current, averaged, code moving | <= 1.2 mA | 0.46277 mA (typ) | - | met |
 | pd_iavdd | AVDD current, EN low (project row, DR15) | <= 1 uA | 0.023915 uA (fast) | 0.0036704 .. 0.023915 | met |
 | pd_idvdd | the macro's DVDD current, EN low (project row, DR18) | <= 0.1 uA | 0.0031273 uA (fast) | 0.0001151 .. 0.0031273 | met |
-| wake | EN's rise to Vp - Vn at code 255 within 0.5 LSB (project row, DR17) | <= 20 us | 10.644 us (slow) | 9.564 .. 10.644 | met |
+| wake | EN's rise to Vp - Vn at code 255 within 0.5 LSB (project row, DR17) | <= 20 us | 10.986 us (slow) | 9.868 .. 10.986 | met |
 | st_threshold_high | self-test high trip | >= 1 and <= 2 LSB | 1.5469 LSB (typ) | 1.534 .. 1.5469 | met |
 | st_threshold_low | self-test low trip (magnitude) | >= 1 and <= 2 LSB | 1.5511 LSB (slow) | 1.5268 .. 1.5511 | met |
 | st_threshold_high_mismatch | high trip, 5 typical samples (project row, DR8) | >= 1 and <= 2 LSB | 1.6701 LSB (typ sample 4) | 1.5319 .. 1.6701 | met |
@@ -174,7 +175,7 @@ The other drawn leaves' block rows: README.md, Results.
 
 The yield run's spread (same run; 200 seeds of the model at typ, seeds 1..200; the legs' deviations
 drawn from the covariance of 40 copies of the drawn ladder_core): largest \|INL\| mean 0.130,
-sigma 0.042, worst 0.287 LSB; largest \|DNL\| mean 0.176, sigma 0.079, worst 0.541 LSB; 100 %
+sigma 0.042, worst 0.287 LSB; largest \|DNL\| mean 0.177, sigma 0.079, worst 0.542 LSB; 100 %
 of seeds within 1 LSB of INL and 100 % of DNL (`make yield` prints the same table).
 
 ## The self-test's flags
@@ -232,23 +233,23 @@ measures them on the transistors at a corner and writes them as a model card
 (model_params.spice in its run folder).
 
 The model's parameters as the model bench measured them on the transistors (nominal devices,
-the CI run of commit 792fbee; each corner's card is model_params.spice in its run folder):
+the CI run of commit 3316cd6; each corner's card is model_params.spice in its run folder):
 
 | parameter | typ | slow | fast | unit |
 |---|---|---|---|---|
-| w7 | 127.917 | 117.442 | 139.868 | uA |
-| w6 | 64.061 | 58.838 | 70.036 | uA |
-| w5 | 32.039 | 29.423 | 35.038 | uA |
-| w4 | 16.003 | 14.687 | 17.514 | uA |
-| w3 | 7.986 | 7.320 | 8.750 | uA |
+| w7 | 127.918 | 117.441 | 139.872 | uA |
+| w6 | 64.062 | 58.838 | 70.038 | uA |
+| w5 | 32.039 | 29.423 | 35.039 | uA |
+| w4 | 16.003 | 14.687 | 17.515 | uA |
+| w3 | 7.986 | 7.320 | 8.751 | uA |
 | w2 | 3.984 | 3.645 | 4.372 | uA |
 | w1 | 1.988 | 1.815 | 2.185 | uA |
 | w0 | 0.992 | 0.903 | 1.092 | uA |
 | wt | 0.992 | 0.903 | 1.092 | uA |
 | rloadp, rloadn | 1999.6 | 2178.1 | 1828.0 | Ohm |
-| rout (all legs on one side) | 1642 | 1783 | 243 | MOhm |
+| rout (all legs on one side) | 1639 | 1779 | 243 | MOhm |
 | ksup | 0.0082 | 0.0099 | 0.0105 | %/V |
-| LSB of Vp - Vn | 3.997 | 3.997 | 3.997 | mV |
+| LSB of Vp - Vn | 3.999 | 3.999 | 3.998 | mV |
 | largest \|DNL\|, transistors / model | 0.137 / 0.138 | 0.149 / 0.148 | 0.189 / 0.194 | LSB |
 | largest \|INL\|, transistors / model | 0.116 / 0.116 | 0.153 / 0.152 | 0.101 / 0.103 | LSB |
 
@@ -258,13 +259,13 @@ bench's count, through a 0 V monitor on each output), each load as AVDD less its
 its current, the output resistance with the loaded output's ladder side 100 mV lower, the
 supply gain with AVDD 50 mV up and down, the terminating unit on TA; then it runs the model
 over the same 256 codes and compares. The span tracks the loads (the set resistor is their
-unit), so the LSB of Vp - Vn holds at 3.997 mV while the currents move by about 9 % either
+unit), so the LSB of Vp - Vn holds at 3.998..3.999 mV while the currents move by about 9 % either
 way.
 
 ## Sign-off status
 
 Sign-off is the `signoff` command (its last line is the verdict; only SIGNOFF PASS is signed
-off). In the CI run of commit 792fbee: signoff/blom_ladder.toml, SIGNOFF PASS (every row, the
+off). In the CI run of commit 3316cd6: signoff/blom_ladder.toml, SIGNOFF PASS (every row, the
 locked limits and three planted faults passed; the glitch row, a stretch row, missed); vi_conv,
 cas_bias, sw_drv, st_comp and en_ctl, SIGNOFF PASS; ladder_core, SIGNOFF OPEN (its area goal,
 83,505 um2 against 80,000 um2) and out_load, SIGNOFF OPEN (the loads' match with mismatch). The
@@ -276,4 +277,4 @@ review's budget (DR8; the trip rows with mismatch, which judge the whole trip, h
 st_threshold at the crossing ff 3.6 V -40 C stopping in the simulator; st_threshold's strobes at
 bits 3..1; two finds in the architecture's out_load entries; the kit's Magic rules counting gate
 area as substrate capacitance (tool:). CI's run budget, about 30 minutes and 200 CPU-minutes on 8
-cores, stays open: that run took 42.8 minutes and 290 CPU-minutes of user and system time.
+cores, stays open: that run took 45.4 minutes and 312 CPU-minutes of user and system time.
