@@ -47,7 +47,7 @@ def loop_gain(vd, vl, ix):
 
 
 def crossings(x, y, level):
-    """Log-frequency interpolated places where y crosses level: list of (index k, fraction) between x[k] and x[k+1]."""
+    """Where y crosses level: a list of (k, fraction of the way from x[k] to x[k + 1]), linear in x."""
     out = []
     for k in range(len(y) - 1):
         a, b = y[k] - level, y[k + 1] - level
@@ -69,7 +69,7 @@ def margins(name, f, t):
              f"negative-feedback gain above 1 (phase {START_PHASE[0]:g}..{START_PHASE[1]:g} deg): "
              "a sign or a side of the break is wrong, or the loop is open")
     logf = np.log10(f)
-    unity = [(k, c) for k, c in crossings(logf, mag, 0.0)]
+    unity = crossings(logf, mag, 0.0)
     if not unity:
         fail(f"loop {name}: |T| does not fall below 1 up to {f[-1]:.4g} Hz (no crossover in the sweep)")
     ugf = 10 ** at(logf, *unity[0])

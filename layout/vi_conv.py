@@ -190,7 +190,8 @@ tap("ntap1", X0, YT, W_in - X0 - 2.0, 1.0, "AVDD", [XP + c * PITCH + 5.0 for c i
 tap("ntap1", X0, YP - 2.4, W_in - X0 - 2.0, 1.0, "AVDD", [XP + c * PITCH + 5.0 for c in range(2, len(ROW), 3)])
 box("nwell", X0 - 1.2, YP - 3.6, W_in - 0.8, YT + 2.2)
 
-# Substrate tie strip (ptap1) between the Rset row and the AVDD NWell
+# Substrate tie strip (ptap1) between the Rset row and the AVDD NWell; its pads every 40 um from
+# X0 + 23, where their drops clear the other nets' (20 and 21 collided with TAIL's)
 YS = YR + 46.15 + 1.5
 tap("ptap1", X0, YS, W_in - X0 - 2.0, 1.0, "AVSS", [X0 + 23 + 40 * i for i in range(int((W_in - 30) / 40) + 1)])
 

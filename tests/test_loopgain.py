@@ -51,6 +51,7 @@ def write_ac(path, *vectors, f=F):
 
 
 def write_loop(folder, name, a, zd=1e3, zl=1e3):
+    """Both runs' files of loop NAME for open-loop gain a and side impedances zd, zl (numbers or arrays)."""
     vd, vl, ix = runs(a * np.ones_like(S), zd * np.ones_like(S), zl * np.ones_like(S))
     write_ac(os.path.join(folder, f"loop_{name}_v.txt"), vd, vl)
     write_ac(os.path.join(folder, f"loop_{name}_i.txt"), ix)
@@ -83,9 +84,7 @@ class FormulaTest(unittest.TestCase):
         zl = 4e3 / (1 + S * 4e3 * 6.63e-12)
         a = poles(4000, 1e3, 10e6, 30e6) * (zl + 1e3) / zl
         with scratch() as folder:
-            vd, vl, ix = runs(a, 1e3 * np.ones_like(S), zl)
-            write_ac(os.path.join(folder, "loop_x_v.txt"), vd, vl)
-            write_ac(os.path.join(folder, "loop_x_i.txt"), ix)
+            write_loop(folder, "x", a, zl=zl)
             run = run_script(SCRIPT, ["x", "--dir", folder])
         self.assertEqual(run.returncode, 0, run.stderr)
         self.assertAlmostEqual(run.value("ugf_hz_x") / ugf, 1.0, delta=0.002)
