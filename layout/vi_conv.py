@@ -4,7 +4,8 @@
 #
 # Floorplan, bottom to top inside a substrate-tie ring (AVSS): the three long rppd (RF, RB, RZ)
 # as horizontal bars; Rset's row of 25 units with a dummy at each end, the NMOS devices and the
-# input pair (in an NWell of its own, tied to TAIL) beside it; a substrate tie; the AVDD NWell
+# input pair (in an NWell of its own, tied to TAIL) beside it; a substrate tie strip above them
+# (and a tie column down from it between Rset and the NMOS devices); the AVDD NWell
 # with the mirror row (mains), the cascode row above it and the start-up pull-up. The MIM
 # capacitors (Metal5 and TopMetal1) lie over the Rset row (CF) and the NMOS devices (CC).
 # Wiring, as in layout/ladder_core.py: every terminal on a Metal2 pad or strap, one horizontal
@@ -194,6 +195,13 @@ box("nwell", X0 - 1.2, YP - 3.6, W_in - 0.8, YT + 2.2)
 # X0 + 23, where their drops clear the other nets' (20 and 21 collided with TAIL's)
 YS = YR + 46.15 + 1.5
 tap("ptap1", X0, YS, W_in - X0 - 2.0, 1.0, "AVSS", [X0 + 23 + 40 * i for i in range(int((W_in - 30) / 40) + 1)])
+# and a substrate tie column (ptap1, 1 um) from YR up to it between the Rset row and the NMOS
+# devices, joined to it by Activ, pSD and Metal1 (no contacts): no part of an NMOS is over 20 um from
+# a tie (LU.b); MN0's top, 10 um above YN, is 22 um from the guard ring below
+XT = XN - 2.5                                                       # 1.5 um from Rset's dummy and MN0
+tap("ptap1", XT, YR, 1.0, YS - 0.6 - YR, "AVSS", [])
+for layer, d in (("activ", 0.0), ("sub", 0.0), ("psd", -0.03), ("m1", 0.08)):   # the PCell's insets
+    box(layer, XT + d, YS - 0.8, XT + 1.0 - d, YS + 0.1)
 
 # ---- MIM capacitors over the devices (Metal5 and TopMetal1 only): CF (VG to AVDD, 63u) over the
 # Rset row, CC (nz to d2, 30u) over the NMOS devices.
