@@ -773,3 +773,15 @@ with 'No such file or directory: /tmp/pnpMPA_code_pre.py'. The kit's PCell libra
 preprocessed module to the temporary folder under a fixed name and deletes it after loading, so
 make test's layout run in the clone and make dnl's in the copy, started together, removed each
 other's. Fix: the Makefile runs each layout (and its picture) with TMPDIR set to build/tmp/NAME.
+
+F66. vi_conv layout, substrate ties: the top 2 um of MN0's Activ (10 um wide, from 13 to 23 um)
+lay over 20 um from every p-tie (the guard ring's top edge at 1 um, the tie strip at 59.65 um),
+against the kit's LU.b as its text reads (any portion of N+ Activ in PWell within 20 um of a
+tie): 'Max. space from each part of N+Activ outside NWell to a substrate tie is 20.0 um' at
+(98.24, 22) on commit d3d9802. The kit's deck, as `signoff run` calls it, flags only an N+ Activ
+shape that touches nothing of the ties grown by 20 um, so it passed. Fix: a 1 um ptap column from
+the Rset row's bottom up to the tie strip, 1.5 um from Rset's right dummy and from MN0, joined to
+the strip in Activ, pSD and Metal1. A KLayout script outside the project (N+ Activ outside NWell
+less the ptaps grown by 20 um, square and octagonal growth) found no part left in any of the seven
+drawn leaves; `signoff run signoff/vi_conv.toml` at commit ce6f53e: SIGNOFF PASS, the same area,
+the worst phase margin 71.84 deg (fast) and gain margin 13.17 dB (slow), as before.
